@@ -5,7 +5,7 @@ SIM := build/signoff/mitral_beam.sim
 export TMPDIR := /tmp
 
 .PHONY: all rtl test test-rtl test-scripts test-benches synth run check signoff pending \
-        review review-r1 review-r2 review-r3 review-r4 clean
+        review review-r1 review-r2 review-r3 review-r4 clean layout layout-plot
 
 all: rtl
 
@@ -73,3 +73,23 @@ review-r4: rtl
 
 clean:
 	rm -rf build
+
+# drawn comparator: every bench that simulates mb_comparator reads its extraction
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
+
+# the script takes seconds, so it runs every time; magic reads no terminal, so a script error
+# ends the run, and only a fresh GDS counts
+layout:
+	@mkdir -p $(LAYOUT)
+	@rm -f $(LAYOUT)/mb_comparator.gds
+	$(MAGIC) layout/mb_comparator.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	@test -s $(LAYOUT)/mb_comparator.gds || { tail -20 $(LAYOUT)/magic.log; \
+	    echo "layout: no GDS written, see $(LAYOUT)/magic.log"; exit 1; }
+
+# the committed picture in doc/
+layout-plot: layout
+	klayout -zz -rd gds=$(LAYOUT)/mb_comparator.gds -rd png=doc/mb_comparator_layout.png \
+	    -r layout/plot.py
+
+run signoff test-benches review-r1 review-r2 review-r3 review-r4: layout

@@ -18,10 +18,16 @@ xdrn eval evalb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xdrp eval evalb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the tail on in well under 100 ps
 
 * strongarm
-* input pair junctions are those of four fingers with shared drains
+* the input pair is drawn as two rows of six 6 um fingers, inp and inn interleaved in common
+* centroid with a dummy at each end; each side has three drain strips and half of the four
+* inner tail strips, and each dummy, held off, adds the tail strip at its row's end
 xtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail current sets the integration time and the noise bandwidth
-xinp dm inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 um2 keeps the pair at 1.5 mV offset sigma, wide for low noise
-xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 um2 keeps the pair at 1.5 mV offset sigma, wide for low noise
+xinp dm inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16 $ 12 um2 keeps the pair at 1.5 mV offset sigma, wide for low noise
+xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16 $ 12 um2 keeps the pair at 1.5 mV offset sigma, wide for low noise
+xdummym1 dm vss tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=0 as=1.74 pd=0 ps=12.58 $ end dummy of the first row
+xdummym2 dm vss tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=0 as=1.74 pd=0 ps=12.58 $ end dummy of the first row
+xdummyp1 dp vss tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=0 as=1.74 pd=0 ps=12.58 $ end dummy of the second row
+xdummyp2 dp vss tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=0 as=1.74 pd=0 ps=12.58 $ end dummy of the second row
 xlnm xm xp dm vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long enough that its offset adds about 0.6 mV
 xlnp xp xm dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long enough that its offset adds about 0.6 mV
 xlpm xm xp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration speed, offset divided by the integration gain
@@ -59,12 +65,4 @@ xsbp1 outn spb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xsbp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 10 fF of load and its wire
 xsbp3 outn eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 10 fF of load and its wire
 
-* estimated wire loads
-cwdm dm vss 1f
-cwdp dp vss 1f
-cwxm xm vss 1f
-cwxp xp vss 1f
-cweval eval vss 2f
-cwoutp outp vss 2f
-cwoutn outn vss 2f
 .ends

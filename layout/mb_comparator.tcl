@@ -356,12 +356,17 @@ foreach x {-0.7 0.7} {
     vbar metal3 $x $tail_y $row2 0.34
 }
 
-# eval leaves met3 below the cross coupling and comes back up between the two links
+# eval leaves met3 below the cross coupling and comes back up between the two links; its
+# met2 riser continues as far above the xp link as it starts below the xm link, because a
+# difference of 0.04 fF between eval-xm and eval-xp moves the offset by 0.3 mV
 set eval_step [expr {$latch_n_bottom + 1.65}]
+set eval_mirror [expr {2 * $c2 - $eval_step}]
 vbar metal3 0 $a3 $eval_step 0.34
 via2 0 $eval_step
-vbar metal2 0 $eval_step $c2
+vbar metal2 0 $eval_step $eval_mirror
 via2 0 $c2
+via2 0 $eval_mirror
+vbar metal3 0 [expr {$eval_mirror - 0.17}] [expr {$eval_mirror + 0.55}] 0.34
 
 # band C: latch nfets below, latch pfets and reset devices above
 

@@ -35,9 +35,6 @@ lholddp xdut.dp vdd 1
 lholdxm xdut.xm vdd 1
 lholdxp xdut.xp vdd 1
 
-* the default sparse solver, because KLU breaks .noise
-.option sparse
-
 .control
 set num_threads=1
 save v(vdd) v(xtiming.eval) v(xtiming.dm) v(xtiming.xm)
@@ -50,8 +47,14 @@ let integration_ns = (integration_end - integration_start)*1e9
 let bandwidth = 1/(2*integration_ns*1e-9)
 echo integration_ns = $&integration_ns
 
+* the timing run keeps the configuration's KLU solver, on which the held copy's transient
+* does not stall (the default solver stalled at 0.75 to 1.0 V on the extracted comparator);
+* .noise refuses KLU, so the default solver comes back for it
 delete all
-noise v(xdut.dm, xdut.dp) vdifferential dec 20 1k $&bandwidth
+option sparse
+* 200 points a decade: at 20, inoise_total overstated a known resistor's noise by 10 % on
+* the extracted comparator against the integral of the printed spectrum
+noise v(xdut.dm, xdut.dp) vdifferential dec 200 1k $&bandwidth
 setplot noise2
 let comparator_noise_uv = inoise_total*1e6
 print comparator_noise_uv

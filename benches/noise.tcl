@@ -24,6 +24,15 @@ set root [pwd]
 set folder $env(SIGNOFF_DIR)
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 
+# summing-node common mode, from a row's at = {common_mode = ...}, else the element's own
+set common_mode 0.9
+if {[info exists env(SIGNOFF_COMMON_MODE)]} {
+    set common_mode $env(SIGNOFF_COMMON_MODE)
+    if {![string is double -strict $common_mode] || $common_mode <= 0.0} {
+        fail "common mode '$common_mode' is not a voltage"
+    }
+}
+
 # read a figure that a deck printed as "name = value"
 proc figure_of {log name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value]
@@ -51,6 +60,16 @@ proc run_deck {name body} {
     return $log
 }
 
+# comparator
+set handle [open [file join $root benches comparator_noise.sp] r]
+set body [join [lrange [split [read $handle] "\n"] 1 end] "\n"]
+close $handle
+if {![regsub -line {^\.param common_mode=\S+$} $body ".param common_mode=$common_mode" body]} {
+    fail "benches/comparator_noise.sp has no common_mode parameter"
+}
+set log [run_deck comparator $body]
+set comparator_volts [expr {[figure_of $log comparator_noise_uv] * 1e-6}]
+
 # summing-node capacitance in three states: all switches open, three cells read, and
 # three cells read with every CDAC bit connected
 proc node_capacitance {name read connect} {
@@ -58,7 +77,8 @@ proc node_capacitance {name read connect} {
     set low "low low low low low low low low low low low low"
     set read_lines [expr {$read ? "vdd low low low vdd low low low vdd low low low" : $low}]
     set bits [expr {$connect ? "vdd vdd vdd vdd vdd vdd vdd" : "low low low low low low low"}]
-    set log [run_deck $name [string map [list ROOT $root READ $read_lines BITS $bits LOW $low] {
+    global common_mode
+    set log [run_deck $name [string map [list ROOT $root READ $read_lines BITS $bits LOW $low NODE $common_mode] {
 .include ROOT/analog/mb_delay_bank.spice
 .include ROOT/analog/mb_core.spice
 vsupply vdd 0 {vdd}
@@ -67,8 +87,9 @@ vcm cm 0 0.9
 vrefp vrefp 0 1.35
 vrefn vrefn 0 0.45
 iprobe 0 xcore.sump dc 0 ac 1
-vnoden xcore.sumn 0 dc 0.9
-rbias xcore.sump cm 1g
+vnode node 0 NODE
+vnoden xcore.sumn 0 dc NODE
+rbias xcore.sump node 1g
 xcore cm cm cm cm cm cm vrefp vrefn low
 + LOW
 + READ
@@ -93,17 +114,11 @@ if {$hold <= 0.0 || $plates <= 0.0} {
     fail "node capacitances do not grow as cells and bits connect: [list $node $read $total]"
 }
 
-# comparator
-set handle [open [file join $root benches comparator_noise.sp] r]
-set body [join [lrange [split [read $handle] "\n"] 1 end] "\n"]
-close $handle
-set log [run_deck comparator $body]
-set comparator_volts [expr {[figure_of $log comparator_noise_uv] * 1e-6}]
-
 if {[catch {noise_budget $kelvin $hold $plates $node $total $comparator_volts} budget]} {
     fail $budget
 }
 
+puts [format "common_mode_v = %.3f" $common_mode]
 puts [format "hold_ff = %.1f" [expr {$hold * 1e15}]]
 puts [format "node_open_ff = %.1f" [expr {$node * 1e15}]]
 puts [format "node_total_ff = %.1f" [expr {$total * 1e15}]]

@@ -8,8 +8,10 @@ set typical_kelvin 300.15
 set checks 0
 set failures 0
 
+set runs 0
 proc simulate {bench args} {
-    set command [list signoff sim $::config $bench --corner typical {*}$args]
+    set out build/tests/comparator_benches/[incr ::runs]
+    set command [list signoff sim $::config $bench --corner typical -j 2 --out $out {*}$args]
     if {[catch {exec {*}$command 2>@1} output]} {
         return [dict create ok 0 output $output]
     }
@@ -100,6 +102,21 @@ foreach ohm {10000 40000} {
         [expr {abs([figure $loud integration_ns] - $integration_ns) < 1e-4}] [figure $loud integration_ns]
 }
 must_fail "noise: fails when the integrating nodes never fall" [simulate comparator_noise --at common_mode=0]
+
+# noise estimate: a row's common mode reaches the comparator deck inside the command bench,
+# whose comparator figure then equals the deck's own at that level and differs from 0.9 V
+set alone_08 [figure [simulate comparator_noise --at temp=85 --at common_mode=0.8] comparator_noise_uv]
+set alone_09 [figure [simulate comparator_noise --at temp=85] comparator_noise_uv]
+set budget_08 [figure [simulate noise --at temp=85 --at common_mode=0.8] comparator_noise_uv]
+puts "comparator_noise_uv at 85 C: deck 0.8 V $alone_08, deck 0.9 V $alone_09, noise bench 0.8 V $budget_08"
+check "noise estimate: 0.8 V reaches the comparator deck" [expr {abs($budget_08 - $alone_08) < 0.06}] \
+    "$budget_08 uV against $alone_08 uV"
+check "noise estimate: 0.8 V and 0.9 V differ" [expr {abs($alone_08 - $alone_09) > 1.0}] \
+    "$alone_08 uV and $alone_09 uV"
+must_fail "noise estimate: fails when the comparator does not evaluate at 0.3 V" \
+    [simulate noise --at temp=85 --at common_mode=0.3]
+must_fail "noise estimate: fails on a common mode that is not a number" \
+    [simulate noise --at temp=85 --at common_mode=abc]
 
 puts "$checks checks, $failures failed"
 exit [expr {$failures > 0}]

@@ -5,7 +5,7 @@ SIM := build/signoff/mitral_beam.sim
 export TMPDIR := /tmp
 
 .PHONY: all rtl test test-rtl test-scripts test-benches synth run check signoff pending \
-        review review-r1 review-r2 review-r3 review-r4 clean layout layout-plot
+        review review-r1 review-r2 review-r3 review-r4 clean
 
 all: rtl
 
@@ -75,6 +75,7 @@ clean:
 	rm -rf build
 
 # drawn comparator: every bench that simulates mb_comparator reads its extraction
+.PHONY: layout layout-plot
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 

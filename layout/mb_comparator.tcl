@@ -1,14 +1,7 @@
-# mb_comparator drawn from the kit's device generators
-#
-# run from the project root:
+# usage, from the project root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mb_comparator.tcl
-# MB_LAYOUT_OUT names the output folder (default build/layout).
-#
-# The cell is symmetric about x = 0. From the bottom up: the clock gate and the tail (band A),
-# the input pair in two common-centroid rows (band B), the latch with its reset devices
-# (band C) and the output buffers with the SR latch (band D). Horizontal met1 rails carry the
-# taps, met2 runs along the rows and across the channels, met3 carries the long verticals and
-# the supply spines at both edges.
+# MB_LAYOUT_OUT names the output folder (default build/layout); MB_LAYOUT_DRC set prints
+# Magic's full DRC of the cell.
 
 set out build/layout
 if {[info exists env(MB_LAYOUT_OUT)]} {
@@ -20,7 +13,7 @@ load mb_comparator -silent
 snap internal
 drc off
 
-# geometry helpers, every coordinate in um
+# geometry helpers (um)
 
 proc grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -48,14 +41,14 @@ proc pad {layer x y width height} {
         [expr {$x + $width / 2}] [expr {$y + $height / 2}]
 }
 
-# via1 is drawn 0.26 square; each metal needs 0.03 more on two opposite sides
+# via1 is drawn 0.26 square and each metal needs 0.03 more on two opposite sides
 proc via1 {x y {lower v} {upper h}} {
     pad via1 $x $y 0.26 0.26
     if {$lower eq "v"} {pad metal1 $x $y 0.26 0.32} else {pad metal1 $x $y 0.32 0.26}
     if {$upper eq "v"} {pad metal2 $x $y 0.26 0.32} else {pad metal2 $x $y 0.32 0.26}
 }
 
-# via2 is drawn 0.28 square; met2 needs 0.045 more on two opposite sides, met3 0.025 around
+# via2 is drawn 0.28 square, met2 needs 0.045 more on two opposite sides, met3 0.025 around
 proc via2 {x y {lower v}} {
     pad via2 $x $y 0.28 0.28
     if {$lower eq "v"} {pad metal2 $x $y 0.28 0.37} else {pad metal2 $x $y 0.37 0.28}
@@ -71,12 +64,12 @@ proc stack {x y} {
 
 # devices
 
-# The generator's cell reaches past the diffusion on the side without gate contacts by the
-# poly end cap (nfet) or by the nwell around it (pfet), which places each device from its
-# bounding box.
+# the generator's cell reaches past the diffusion on the side without gate contacts by the
+# poly end cap (nfet) or by the nwell around it (pfet), so a device is placed from that edge
+# of its bounding box rather than from its centre
 array set far_side {nfet 0.13 pfet 0.31}
 
-# place a device with its diffusion centred at (x, y); contacts: both, top or bottom
+# device with its diffusion centred at (x, y), gate contacts both, top or bottom
 proc device {name type w l nf x y contacts} {
     global far_side device
     set topc [expr {$contacts ne "bottom"}]
@@ -164,7 +157,7 @@ proc rail {y kind} {
     hbar metal1 $y -$half_width $half_width 0.5
 }
 
-# vertical plan (um): rails, rows and channel levels
+# vertical plan (um)
 set vdd0 0.0
 set clock_p_top 2.7
 set clock_n_bottom 5.9
@@ -186,9 +179,9 @@ lassign $channel_a a1 a2 a3
 lassign $channel_c c1 c2 c3
 lassign $channel_d d1 d2 d3
 
-# band A: clock inverter, clock gate, driver, tail and enable inverters
+# band A: clock gate and tail
 
-# pfets have their gate contacts on top, nfets below, facing across the channel
+# gate contacts face across the channel
 proc clock_p {name w x} {
     global clock_p_top
     device $name pfet $w 0.15 1 $x [expr {$clock_p_top - $w / 2.0}] top
@@ -228,7 +221,7 @@ foreach {p n} {xclkp xclkn xgp2 xgn2 xgp1 xgn1 xdrp xdrn xenap xenan xenbp xenbn
 }
 gate_line 0 $a3 [gate_y xtail bottom]
 
-# drains to a met2 staple beside each column
+# drains to a met2 staple
 proc staple {p n x strip_index {x_staple {}}} {
     global clock_p_strap clock_n_strap
     set xs [strip $p $strip_index]
@@ -241,13 +234,13 @@ proc staple {p n x strip_index {x_staple {}}} {
     return $x_staple
 }
 
-# clkb: inverter output to the gate of xgn1 and xgp1 over met3
+# clkb over met3
 set clkb [staple xclkp xclkn -5.2 1]
 via2 $clkb $a2
 hbar metal3 $a2 $clkb -2.6 0.34
 stack -2.6 $a2
 
-# clock gate: xgn1 and xgn2 in series, xgp1 and xgp2 in parallel
+# clock gate
 set gate_node_y [expr {$clock_n_bottom + 0.5}]
 hbar metal1 $gate_node_y [strip xgn2 1] [strip xgn1 0] 0.23
 via1 [strip xgp2 1] $clock_p_strap
@@ -257,13 +250,12 @@ set evalb [staple xgp1 xgn1 -2.6 1]
 via1 $evalb $a1 v v
 hbar metal1 $a1 $evalb -1.3 0.23
 
-# eval: driver output to the tail gate and up the axis to the reset devices
+# eval to the tail and up the axis
 set eval_staple [staple xdrp xdrn -1.3 1]
 hbar metal2 $a3 $eval_staple 0 0.26
 stack 0 $a3
 
-# tail drain up to the input rows on two trunks, one each side of the eval trunk, so that
-# dm and dp see the same tail and eval wiring
+# two tail trunks, one each side of the eval trunk, so that dm and dp see the same wiring
 set tail_y [expr {$clock_n_bottom + 1.1}]
 set tail_centre [dict get $device xtail y]
 via1 [strip xtail 1] $tail_centre
@@ -272,7 +264,7 @@ hbar metal2 $tail_y -0.7 0.7 0.26
 via2 -0.7 $tail_y h
 via2 0.7 $tail_y h
 
-# enable inverters: enb to the second inverter, eni to the clock gate and up to the SR latch
+# enable inverters
 set enb [staple xenap xenan 1.3 1]
 via1 $enb $a2 v v
 hbar metal1 $a2 $enb 2.6 0.23
@@ -281,21 +273,20 @@ via2 $eni $a1
 hbar metal3 $a1 -3.9 7.47 0.34
 stack -3.9 $a1
 
-# band B: the input pair, eight fingers in two rows with a dummy at each end
+# band B: input pair
 #
 #   row 1:  tail | D | dm | A | tail | B | dp | B | tail | A | dm | D | tail
 #   row 2:  tail | D | dp | B | tail | A | dm | A | tail | B | dp | D | tail
 #
-# A is inp, B is inn, and the dummies D have their gates on vss. Each row is symmetric about
-# the axis, and row 2 is row 1 turned by 180 degrees with inp and inn, dm and dp exchanged,
-# so both sides see the same wiring. The dummies' outer strips go to the tail rather than to
-# the drains, which keeps their junctions off dm and dp.
+# A is inp, B is inn, D a dummy with its gate on vss. Row 2 is row 1 turned by 180 degrees
+# with inp and inn, dm and dp exchanged. The dummies' outer strips go to the tail, which
+# keeps their junctions off dm and dp.
 
 device xin1 nfet 6 0.5 6 0 $row1 both
 device xin2 nfet 6 0.5 6 0 $row2 both
 
 proc input_row {name y outer centre outer_y centre_y outer_end centre_end gate_nets dummy_side dummy_rail} {
-    # straps over the strips
+    # straps
     foreach i {1 5} {via1 [strip $name $i] [expr {$y + $outer_y}]}
     hbar metal2 [expr {$y + $outer_y}] [strip $name 1] $outer_end 0.26
     hbar metal2 [expr {$y + $outer_y}] [strip $name 5] $outer_end 0.26
@@ -304,7 +295,7 @@ proc input_row {name y outer centre outer_y centre_y outer_end centre_end gate_n
     foreach i {0 2 4 6} {via1 [strip $name $i] $y}
     hbar metal2 $y [strip $name 0] [strip $name 6] 0.26
 
-    # gates: each net on its own side of the row
+    # gates, one net a side
     foreach {fingers side end} $gate_nets {
         set gy [gate_y $name $side]
         set xs {}
@@ -317,7 +308,7 @@ proc input_row {name y outer centre outer_y centre_y outer_end centre_end gate_n
         hbar metal2 $gy [lindex $xs end] $end 0.26
     }
 
-    # dummy gates to the rail
+    # dummy gates
     foreach j {0 5} {
         set gx [expr {[strip $name $j] + 0.395}]
         vbar metal1 $gx [gate_y $name $dummy_side] $dummy_rail 0.46
@@ -356,9 +347,9 @@ foreach x {-0.7 0.7} {
     vbar metal3 $x $tail_y $row2 0.34
 }
 
-# eval leaves met3 below the cross coupling and comes back up between the two links; its
-# met2 riser continues as far above the xp link as it starts below the xm link, because a
-# difference of 0.04 fF between eval-xm and eval-xp moves the offset by 0.3 mV
+# eval drops to met2 below the cross links and rises to the level between them; the riser
+# reaches as far past the xp link as it starts below the xm link, because 0.04 fF between
+# eval-xm and eval-xp moves the offset by 0.3 mV
 set eval_step [expr {$latch_n_bottom + 1.65}]
 set eval_mirror [expr {2 * $c2 - $eval_step}]
 vbar metal3 0 $a3 $eval_step 0.34
@@ -368,7 +359,7 @@ via2 0 $c2
 via2 0 $eval_mirror
 vbar metal3 0 [expr {$eval_mirror - 0.17}] [expr {$eval_mirror + 0.55}] 0.34
 
-# band C: latch nfets below, latch pfets and reset devices above
+# band C: latch and reset devices
 
 device xlnm nfet 2 0.3 1 -1.3 [expr {$latch_n_bottom + 1.0}] top
 device xlnp nfet 2 0.3 1 1.3 [expr {$latch_n_bottom + 1.0}] top
@@ -381,18 +372,17 @@ device xrdp pfet 0.5 0.15 1 3.9 [expr {$core_p_bottom + 0.25}] bottom
 
 set core_strap [expr {$core_p_bottom + 0.25}]
 
-# supplies: outer strip of the latch pfets and the xm/xp resets, inner strip of the dm/dp resets
+# supplies
 foreach {name i} {xlpm 0 xlpp 1 xrxm 0 xrxp 1 xrdm 1 xrdp 0} {
     to_rail $name $i $vdd3
 }
 
-# latch gates: each pfet above its nfet
+# latch gates
 foreach {n p} {xlnm xlpm xlnp xlpp} {
     gate_line [dict get $device $n x] [gate_y $n top] [gate_y $p bottom]
 }
 
-# reset gates on eval, in the middle level of the channel so that it lies as near the xm link
-# below as the xp link above
+# reset gates, eval in the middle level of the channel
 foreach name {xrxm xrxp xrdm xrdp} {
     set gx [dict get $device $name x]
     gate_line $gx $c2 [gate_y $name bottom]
@@ -400,13 +390,13 @@ foreach name {xrxm xrxp xrdm xrdp} {
 }
 hbar metal3 $c2 -3.9 3.9 0.34
 
-# each side: latch node and integrating node
+# latch and integrating nodes
 foreach side {-1 1} nlatch {xlnm xlnp} platch {xlpm xlpp} xreset {xrxm xrxp} dreset {xrdm xrdp} \
         trunk [list $trunk_dm $trunk_dp] {
     set inner [expr {$side < 0 ? 1 : 0}]
     set outer [expr {1 - $inner}]
 
-    # latch node: staple from the nfet drain to the pfet drain and the reset drain
+    # latch node
     set x_staple [expr {0.8 * $side}]
     via1 [strip $nlatch $inner] $latch_strap
     hbar metal2 $latch_strap [strip $nlatch $inner] $x_staple 0.26
@@ -415,7 +405,7 @@ foreach side {-1 1} nlatch {xlnm xlnp} platch {xlpm xlpp} xreset {xrxm xrxp} dre
     via1 [strip $xreset $inner] $core_strap
     hbar metal2 $core_strap [expr {0.7 * $side}] [strip $xreset $inner] 0.26
 
-    # integrating node: latch nfet source to the trunk and up to its reset device
+    # integrating node
     set x_reset_staple [expr {4.4 * $side}]
     via1 [strip $nlatch $outer] $latch_strap
     hbar metal2 $latch_strap [strip $nlatch $outer] $x_reset_staple 0.26
@@ -439,8 +429,7 @@ via2 0.7 $core_strap h
 vbar metal3 -0.7 $core_strap $d1 0.34
 vbar metal3 0.7 $core_strap $d1 0.34
 
-# band D: buffers and SR latch, mirrored about the axis; pfets below with gate contacts on
-# top, nfets above with gate contacts below
+# band D: output inverters and SR latch
 
 proc digital_p {name x} {
     global digital_p_bottom
@@ -486,7 +475,7 @@ foreach side {-1 1} letter {m p} nand {a b} {
     foreach name [list xb${letter}1n xb${letter}2n] {to_rail $name $inner $vss4}
     to_rail xs${nand}n3 $outer $vss4
 
-    # buffer outputs: staple beside each column, then met1 to the next gate
+    # inverter outputs to the next gate
     foreach column {1 2} next [list $x2 $x3] {
         set p xb${letter}${column}p
         set n xb${letter}${column}n
@@ -502,12 +491,12 @@ foreach side {-1 1} letter {m p} nand {a b} {
         hbar metal1 $y_link $x_staple $next 0.23
     }
 
-    # latch node in from the trunk
+    # latch node from its trunk
     via2 [expr {0.7 * $side}] $d1 h
     hbar metal2 $d1 [expr {0.7 * $side}] $x1 0.26
     via1 $x1 $d1 v v
 
-    # nand: output drains, series stack
+    # nand drains and series stack
     set out_x [strip xs${nand}p1 $inner]
     via1 $out_x $digital_p_strap
     via1 [strip xs${nand}p2 $outer] $digital_p_strap
@@ -519,7 +508,7 @@ foreach side {-1 1} letter {m p} nand {a b} {
     hbar metal1 $digital_n_link [strip xs${nand}n2 $outer] [strip xs${nand}n3 $inner] 0.23
 }
 
-# cross coupling of the SR latch: outp to the gates of xsbn2/xsbp2, outn to xsan2/xsap2
+# SR latch cross coupling
 set outp_x [strip xsap1 1]
 set outn_x [strip xsbp1 0]
 via2 $outp_x $d2
@@ -529,9 +518,8 @@ via2 $outn_x $d3
 hbar metal3 $d3 $outn_x -5.2 0.34
 stack -5.2 $d3
 
-# third inputs: eni on the outn side, vdd on the outp side; vdd comes up on a met3 trunk that
-# mirrors the eni trunk, because both are quiet during a conversion and the inputs and
-# integrating nodes then see the same load on each side
+# third nand inputs; vdd comes up on a met3 trunk that mirrors the eni trunk, so that the
+# inputs and integrating nodes see the same quiet load on each side
 vbar metal3 7.3 $a1 [expr {$d1 + 0.17}] 0.34
 hbar metal3 $d1 6.5 7.3 0.34
 stack 6.5 $d1
@@ -540,7 +528,7 @@ vbar metal3 -7.3 $vdd0 [expr {$d1 + 0.17}] 0.34
 hbar metal3 $d1 -6.5 -7.3 0.34
 stack -6.5 $d1
 
-# rails, wells and supply spines
+# rails, wells, spines
 
 rail $vdd0 ntap
 rail $vss1 ptap

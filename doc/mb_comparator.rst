@@ -295,6 +295,6 @@ the comparator was drawn, where it gave 2.05 ns and was not caught.
 Not yet done
 ------------
 
-Offset over mismatch was run at typical only, and the schematic's offset at 0.9 V only.
-Resistance of the wiring is not extracted. The summing node's real common mode at the
+Offset over mismatch was run at typical only. Resistance of the wiring is not extracted.
+The power bench has not been run with the extracted comparator. The summing node's real common mode at the
 decisions is not yet defined by the core, so the rows at 0.75 V and 1.0 V stand for it.

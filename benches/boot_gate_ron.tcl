@@ -1,5 +1,6 @@
 # On-resistance of every mb_boot_gate of the deck over a settled window, and the largest
-# gate-to-channel voltage of any of its devices over the whole transient.
+# gate-to-channel voltage and the largest voltage between any two terminals of any of its
+# devices over the whole transient, the latter also as a fraction of v(vdd).
 #
 #   tclsh benches/boot_gate_ron.tcl --from T0 --to T1 RAW NETLIST...
 #
@@ -140,8 +141,18 @@ proc main {arguments} {
     }
     lassign [gate_stress::worst $raw $devices] volts device at
     puts [format "largest gate-to-channel voltage on %s at %.3f ns" $device [expr {$at * 1e9}]]
+    lassign [gate_stress::terminal_worst $raw $devices] stress stressed stress_at nodes
+    set supply [tcl::mathfunc::max {*}[gate_stress::trace $raw v(vdd)]]
+    if {$supply <= 0} {
+        error "v(vdd) is not positive"
+    }
+    puts [format "largest voltage between two terminals on %s, %s to %s, at %.3f ns" \
+        $stressed {*}$nodes [expr {$stress_at * 1e9}]]
     puts [format "ron_max_ohm = %.1f" $worstOhm]
     puts [format "vgc_max_v = %.4f" $volts]
+    puts [format "vgc_over_vdd = %.4f" [expr {$volts / $supply}]]
+    puts [format "stress_max_v = %.4f" $stress]
+    puts [format "stress_over_vdd = %.4f" [expr {$stress / $supply}]]
 }
 
 if {[catch {main $argv} message]} {

@@ -81,6 +81,27 @@ test negative_gate {a gate pulled below vss counts by its magnitude against b at
     list $status [format %.3f [dict get $figures vgc_max_v]]
 } -result {0 2.103}
 
+proc stress {figures} {
+    list [format %.3f [dict get $figures stress_max_v]] [format %.4f [dict get $figures stress_over_vdd]] \
+        [format %.4f [dict get $figures vgc_over_vdd]]
+}
+
+test stress_known {a 2.3 V gate spike stands 2.3 V over the nfet's bulk at vss, 1.2778 vdd} -body {
+    lassign [measure [case stress_known {250 300} [list [spike 5 1.0] [spike 7 2.3]]]] status figures
+    list $status [stress $figures]
+} -result {0 {2.300 1.2778 1.0000}}
+
+test stress_order {the largest pair is found in the first and in the last switch} -body {
+    lassign [measure [case stress_first {410 120} [list [spike 9 2.7] [spike 3 1.1]]]] status_a figures_a
+    lassign [measure [case stress_last {120 410} [list [spike 3 1.1] [spike 9 2.7]]]] status_b figures_b
+    list $status_a [stress $figures_a] $status_b [stress $figures_b]
+} -result {0 {2.700 1.5000 1.2222} 0 {2.700 1.5000 1.2222}}
+
+test stress_rails {with every gate quiet the largest pair is the supply itself} -body {
+    lassign [measure [case quiet {250 300} [list [flat 0.0] [flat 0.0]]]] status figures
+    list $status [stress $figures]
+} -result {0 {1.800 1.0000 0.2794}}
+
 test swapped_current {a meter current of the wrong sign fails} -body {
     lassign [measure [case swapped {250 300} [list [flat 0.0] [flat 0.0]] 1]] status figures output
     list $status [dict size $figures] [string match *non-positive* $output]

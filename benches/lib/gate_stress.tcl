@@ -113,7 +113,7 @@ proc gate_stress::vector {node path ports} {
     return "v($path.$node)"
 }
 
-# every kit MOSFET below an instance as {path gate drain source}, vectors resolved
+# every kit MOSFET below an instance as {path gate drain source bulk}, vectors resolved
 proc gate_stress::devices {subckts model path ports} {
     variable mosfets
     variable passives
@@ -135,9 +135,9 @@ proc gate_stress::devices {subckts model path ports} {
             if {[llength $nodes] != 4} {
                 error "$model: $name has [llength $nodes] nodes"
             }
-            lassign $nodes drain gate source
-            lappend result [list $here \
-                [vector $gate $path $ports] [vector $drain $path $ports] [vector $source $path $ports]]
+            lassign $nodes drain gate source bulk
+            lappend result [list $here [vector $gate $path $ports] [vector $drain $path $ports] \
+                [vector $source $path $ports] [vector $bulk $path $ports]]
         } elseif {$inner in $passives} {
             continue
         } else {
@@ -182,6 +182,45 @@ proc gate_stress::worst {raw devices} {
                     set best [list $stress $name $t]
                 }
             }
+        }
+    }
+    return $best
+}
+
+# {volts device time nodes} of the largest voltage between any two terminals of any device,
+# each pair of nodes computed once
+proc gate_stress::terminal_worst {raw devices} {
+    if {[llength $devices] == 0} {
+        error "no MOSFET to judge"
+    }
+    set time [spice_raw::column $raw time]
+    set owner {}
+    foreach device $devices {
+        set nodes [lrange $device 1 4]
+        for {set i 0} {$i < 4} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < 4} {incr j} {
+                set pair [lsort [list [lindex $nodes $i] [lindex $nodes $j]]]
+                if {[lindex $pair 0] ne [lindex $pair 1] && ![dict exists $owner $pair]} {
+                    dict set owner $pair [lindex $device 0]
+                }
+            }
+        }
+    }
+    set traces {}
+    set best [list -1.0 "" 0.0 {}]
+    dict for {pair name} $owner {
+        foreach node $pair {
+            if {![dict exists $traces $node]} {
+                dict set traces $node [trace $raw $node]
+            }
+        }
+        set index 0
+        foreach x [dict get $traces [lindex $pair 0]] y [dict get $traces [lindex $pair 1]] {
+            set stress [expr {abs($x - $y)}]
+            if {$stress > [lindex $best 0]} {
+                set best [list $stress $name [lindex $time $index] $pair]
+            }
+            incr index
         }
     }
     return $best

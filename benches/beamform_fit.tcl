@@ -87,6 +87,7 @@ if {$gain <= 0.0} {
 
 # worst error after the fit
 set worst 0.0
+set groups [dict create 0 {} 1 {} 2 {} 3 {}]
 puts [format "%10s %6s %10s %10s %8s" conversion code ideal fitted error]
 foreach conversion $conversions ideal $sums code $codes {
     set fitted [expr {$offset + $gain * $ideal}]
@@ -94,9 +95,28 @@ foreach conversion $conversions ideal $sums code $codes {
     if {abs($error) > $worst} {
         set worst [expr {abs($error)}]
     }
+    dict lappend groups [expr {int($conversion) % 4}] $error
     puts [format "%10d %6d %10.3f %10.3f %8.3f" $conversion $code [expr {128 + $ideal}] $fitted $error]
 }
+
+# The cells repeat every four conversions, so a cell's own offset shows as the mean error
+# of the conversions that share a residue mod 4.
+set pattern 0.0
+set means {}
+foreach residue {0 1 2 3} {
+    set errors [dict get $groups $residue]
+    if {[llength $errors] == 0} {
+        fail "no conversion is $residue mod 4"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$errors] / double([llength $errors])}]
+    lappend means [format %+.3f $mean]
+    if {abs($mean) > $pattern} {
+        set pattern [expr {abs($mean)}]
+    }
+}
+puts "mean error by conversion mod 4 (0 1 2 3): $means"
 
 puts [format "error_lsb = %.4f" $worst]
 puts [format "code_gain = %.4f" $gain]
 puts [format "code_offset = %.3f" [expr {$offset - 128}]]
+puts [format "pattern_lsb = %.4f" $pattern]

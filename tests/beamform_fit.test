@@ -74,6 +74,24 @@ test double-gain {twice the code step shows as a gain of 2, not as an error} -bo
     matches double_gain 0.0 2.0
 } -result 1
 
+proc pattern {name} {
+    lassign [run_fit $name] status output
+    regexp -line {^mean error by conversion mod 4 \(0 1 2 3\): (.*)$} $output -> means
+    list $status [figure $output pattern_lsb] $means
+}
+
+test pattern-low-first {a cell pattern of +2 -4 +2 0 is found whole, worst in group 1} -body {
+    pattern pattern_low_first
+} -result {0 4.0000 {+2.000 -4.000 +2.000 +0.000}}
+
+test pattern-high-first {the same pattern turned by one conversion, worst in group 2} -body {
+    pattern pattern_high_first
+} -result {0 4.0000 {+0.000 +2.000 -4.000 +2.000}}
+
+test pattern-none {codes of the exact sum have no pattern} -body {
+    lindex [pattern exact] 1
+} -result 0.0000
+
 foreach {name pattern} {
     inverted *not\ positive*
     one_invalid *no\ valid\ code*

@@ -31,6 +31,10 @@ record negative_outlier {{index ideal} {expr {int($ideal + 128.5) + ($index == 7
 record double_gain {{index ideal} {expr {int(2 * $ideal + 129)}}}
 record inverted {{index ideal} {expr {int(128.5 - $ideal)}}}
 record one_invalid {{index ideal} {expr {int($ideal + 128.5)}}} {{index} {expr {$index == 3 ? 0 : 1}}}
+# patterns by conversion mod 4 with zero mean and no slope against the ramp, so the fit
+# leaves them whole
+record pattern_low_first {{index ideal} {expr {int($ideal + 128.5) + [lindex {2 -4 2 0} [expr {$index % 4}]]}}}
+record pattern_high_first {{index ideal} {expr {int($ideal + 128.5) + [lindex {0 2 -4 2} [expr {$index % 4}]]}}}
 record fifteen_rows {{index ideal} {expr {int($ideal + 128.5)}}} {} 15
 
 # damaged records

@@ -1,4 +1,4 @@
-.subckt mb_sum_reset sump sumn rst vdd vss
+.subckt mb_sum_reset sump sumn vcm rst vdd vss
 
 * input inverter and restoring stage
 xinputn rst_bar rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the logic
@@ -6,9 +6,8 @@ xinputp rst_bar rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xrestoren rst_on rst_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two gate inputs only
 xrestorep rst_on rst_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
 
-* A boot gate takes its bootstrap charge from terminal a and returns part of it there at turn-off.
-* Two gates face opposite ways so that each side gets the same share and the residue stays
-* differential zero.
-xshortp sump sumn rst_on vdd vss mb_boot_gate wn=0.84 wp=0.84 wb=0.42 cb=2 $ pair settles 0.2 v within the 10 ns reset
-xshortn sumn sump rst_on vdd vss mb_boot_gate wn=0.84 wp=0.84 wb=0.42 cb=2 $ mirror of xshortp
+* Each side is set to vcm. Terminal a of both gates is on vcm, so their bootstrap charge
+* comes from the reference pin and not from the floating node.
+xsetp vcm sump rst_on vdd vss mb_boot_gate wn=0.84 wp=0.84 wb=0.42 cb=2 $ settles a side of the open node within 1 ns
+xsetn vcm sumn rst_on vdd vss mb_boot_gate wn=0.84 wp=0.84 wb=0.42 cb=2 $ mirror of xsetp
 .ends

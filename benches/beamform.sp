@@ -7,13 +7,15 @@ beamform: three coherent 1 MHz elements, delays 2 1 0, 4 + 16 conversions
 
 vdd vdd 0 {vdd}
 
-* element k lags k sample periods, so its delay pin 2-k aligns it
-vp0 sp0 0 sin(0.9 {amplitude} {fin} 0 0 {phase0})
-vn0 sn0 0 sin(0.9 {-amplitude} {fin} 0 0 {phase0})
-vp1 sp1 0 sin(0.9 {amplitude} {fin} 0 0 {phase0-360*fin*lag})
-vn1 sn1 0 sin(0.9 {-amplitude} {fin} 0 0 {phase0-360*fin*lag})
-vp2 sp2 0 sin(0.9 {amplitude} {fin} 0 0 {phase0-720*fin*lag})
-vn2 sn2 0 sin(0.9 {-amplitude} {fin} 0 0 {phase0-720*fin*lag})
+* Element k lags k sample periods, so its delay pin 2-k aligns it. Every input sits at
+* 0.9 V before the time quiet; the default starts the sines at the operating point.
+.param quiet=-1
+bp0 sp0 0 v = 0.9 + (time >= {quiet}) * {amplitude} * sin(2 * pi * {fin} * time + {phase0} * pi / 180)
+bn0 sn0 0 v = 0.9 - (time >= {quiet}) * {amplitude} * sin(2 * pi * {fin} * time + {phase0} * pi / 180)
+bp1 sp1 0 v = 0.9 + (time >= {quiet}) * {amplitude} * sin(2 * pi * {fin} * (time - {lag}) + {phase0} * pi / 180)
+bn1 sn1 0 v = 0.9 - (time >= {quiet}) * {amplitude} * sin(2 * pi * {fin} * (time - {lag}) + {phase0} * pi / 180)
+bp2 sp2 0 v = 0.9 + (time >= {quiet}) * {amplitude} * sin(2 * pi * {fin} * (time - 2 * {lag}) + {phase0} * pi / 180)
+bn2 sn2 0 v = 0.9 - (time >= {quiet}) * {amplitude} * sin(2 * pi * {fin} * (time - 2 * {lag}) + {phase0} * pi / 180)
 rp0 sp0 inp0 2k
 rn0 sn0 inn0 2k
 rp1 sp1 inp1 2k
@@ -21,11 +23,13 @@ rn1 sn1 inn1 2k
 rp2 sp2 inp2 2k
 rn2 sn2 inn2 2k
 
-* reference and clock through 50 ohm
+* references, common level and clock through 50 ohm
 vrefp refp_src 0 1.35
 vrefn refn_src 0 0.45
+vcm cm_src 0 0.9
 rrefp refp_src vrefp 50
 rrefn refn_src vrefn 50
+rcm cm_src vcm 50
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
@@ -58,9 +62,11 @@ atoanalog [dtrk0 dtrk1 dtrk2 dtrk3 dtrk4 dtrk5 dtrk6 dtrk7 dtrk8 dtrk9 dtrk10 dt
 +  sum_rst dac_pre par6 par5 par4 par3 par2 par1 par0
 +  anti6 anti5 anti4 anti3 anti2 anti1 anti0 cmp_en
 +  code7 code6 code5 code4 code3 code2 code1 code0 valid] toanalog
-.model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* An unknown logic level drives its line low. At the default of half the supply, every
+* control sat at mid-rail at the operating point and the latches had no side to fall to.
+.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 
-xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn clk
+xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn vcm clk
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk10 trk11
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11
 + sum_rst dac_pre par6 par5 par4 par3 par2 par1 par0 anti6 anti5 anti4 anti3 anti2 anti1 anti0
@@ -72,7 +78,8 @@ xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn clk
 set num_threads=1
 save v(vdd) v(clk) v(cmp) v(sum_rst) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk10) v(trk11)
-save v(sp0) v(sn0) v(sp1) v(sn1) v(sp2) v(sn2) i(vdd) i(vrefp) i(vrefn)
+save v(sp0) v(sn0) v(sp1) v(sn1) v(sp2) v(sn2) i(vdd) i(vrefp) i(vrefn) i(vcm)
+save v(xcore.sump) v(xcore.sumn)
 run
 
 let half = v(vdd)[0] / 2
@@ -140,14 +147,52 @@ while edge_time < period_start[20]
 end
 echo "cmp_undecided_edges = $&undecided"
 
+* common level of the summing node at the decisions (c1 to c8 fall) and at the end of
+* each reset, over the sixteen conversions
+let common = (v(xcore.sump) + v(xcore.sumn)) / 2
+let cm_min = v(vdd)[0]
+let cm_max = 0
+let cm_reset_min = v(vdd)[0]
+let cm_reset_max = 0
+let conversion = 4
+while conversion < 20
+  let first_edge = floor(period_start[conversion] / 10n) * 10n
+  let decision_time = first_edge - 0.5n
+  meas tran level find common at=$&decision_time > /dev/null
+  if level < cm_reset_min
+    let cm_reset_min = level
+  end
+  if level > cm_reset_max
+    let cm_reset_max = level
+  end
+  let decision = 1
+  while decision < 9
+    let decision_time = first_edge + decision * 10n + 5.05n
+    meas tran level find common at=$&decision_time > /dev/null
+    if level < cm_min
+      let cm_min = level
+    end
+    if level > cm_max
+      let cm_max = level
+    end
+    let decision = decision + 1
+  end
+  let conversion = conversion + 1
+end
+echo "cm_min_v = $&cm_min"
+echo "cm_max_v = $&cm_max"
+echo "cm_reset_min_v = $&cm_reset_min"
+echo "cm_reset_max_v = $&cm_reset_max"
+
 * supply and reference power over the sixteen conversions
 let window_start = period_start[5]
 let window_stop = period_start[20]
 meas tran supply_current avg i(vdd) from=$&window_start to=$&window_stop > /dev/null
 meas tran refp_current avg i(vrefp) from=$&window_start to=$&window_stop > /dev/null
 meas tran refn_current avg i(vrefn) from=$&window_start to=$&window_stop > /dev/null
+meas tran cm_current avg i(vcm) from=$&window_start to=$&window_stop > /dev/null
 let supply_uw = -supply_current * v(vdd)[0] * 1e6
-let reference_uw = (abs(refp_current) * vrefp_volts + abs(refn_current) * vrefn_volts) * 1e6
+let reference_uw = (abs(refp_current) * vrefp_volts + abs(refn_current) * vrefn_volts + abs(cm_current) * 0.9) * 1e6
 echo "supply_uw = $&supply_uw"
 echo "reference_uw = $&reference_uw"
 .endc

@@ -69,7 +69,7 @@ vrefn vrefn 0 0.45
 iprobe 0 xcore.sump dc 0 ac 1
 vnoden xcore.sumn 0 dc 0.9
 rbias xcore.sump cm 1g
-xcore cm cm cm cm cm cm vrefp vrefn low
+xcore cm cm cm cm cm cm vrefp vrefn cm low
 + LOW
 + READ
 + low low BITS low low low low low low low

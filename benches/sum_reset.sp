@@ -2,11 +2,13 @@ summing node reset residue
 
 vsupply vdd 0 {vdd}
 
-* references, 50 ohm each
+* references and common level, 50 ohm each
 vrefp_source vrefp_source 0 1.35
 rrefp vrefp_source vrefp 50
 vrefn_source vrefn_source 0 0.45
 rrefn vrefn_source vrefn 50
+vcm_source vcm_source 0 0.9
+rcm vcm_source vcm 50
 
 * controls on a 10 ns clock with c9 rise at 1 ns, 100 ps edges
 vrst_source rst_source 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
@@ -17,7 +19,7 @@ rpre pre_source pre 50
 vidle idle 0 0
 
 xcdac sump sumn vrefp vrefn pre idle idle idle idle idle idle idle idle idle idle idle idle idle idle vdd 0 mb_cdac
-xreset sump sumn rst vdd 0 mb_sum_reset
+xreset sump sumn vcm rst vdd 0 mb_sum_reset
 
 * estimated wire load and comparator input
 cwirep sump 0 100f
@@ -338,7 +340,8 @@ xholdn_142 sumn 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xholdn_143 sumn 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 .option reltol=1e-4
-.ic v(sump)={0.9+start/2} v(sumn)={0.9-start/2}
+* node starts 0.2 V below the common level, start apart
+.ic v(sump)={0.7+start/2} v(sumn)={0.7-start/2}
 .tran 100p 21n
 
 .control
@@ -351,6 +354,8 @@ let vd = v(sump) - v(sumn)
 meas tran residue find vd at=16.9n > /dev/null
 meas tran probe find vd at=20.9n > /dev/null
 let residue_positive = residue / ((probe - residue) / 8)
+let common = (v(sump) + v(sumn)) / 2
+meas tran level find common at=16.9n > /dev/null
 
 alterparam start=-0.2
 reset
@@ -362,5 +367,6 @@ let residue_negative = residue / ((probe - residue) / 8)
 
 echo "residue_positive_lsb = $&tran1.residue_positive"
 echo "residue_negative_lsb = $&residue_negative"
+echo "reset_cm_v = $&tran1.level"
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt mb_boot_gate a b on vdd vss wn=4 wp=4 wb=0.84 cb=6
+.subckt mb_boot_gate a b on vdd vss wn=4 wp=4 wb=0.84 cb=6 lb=0.15
 
 * control inverters
 xinvn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input load
@@ -28,11 +28,13 @@ xstart pgate onx bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xfollow pgate gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps pgate on the bottom plate
 
 * bottom plate onto terminal a
-xin bottom gate a vss sky130_fd_pr__nfet_01v8 w={wb} l=0.15 ad={wb*0.29} as={wb*0.29} pd={2*wb+0.58} ps={2*wb+0.58} $ bottom plate follows a within 0.2 ns
+* While xhold still holds the bottom plate, xin already conducts and draws current from
+* terminal a. A switch whose terminal a floats sets lb long to keep that charge small.
+xin bottom gate a vss sky130_fd_pr__nfet_01v8 w={wb} l={lb} ad={wb*0.29} as={wb*0.29} pd={2*wb+0.58} ps={2*wb+0.58} $ bottom plate follows a within 0.2 ns at the default length
 
 * gate discharge, cascoded
 xcas gate vdd mid vss sky130_fd_pr__nfet_01v8 w={wb} l=0.15 ad={wb*0.29} as={wb*0.29} pd={2*wb+0.58} ps={2*wb+0.58} $ keeps xdis within vdd
-xdis mid onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its turn-off kicks the gate below vss
+xdis mid onb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the gate's fall and so the split of the turn-off charge: 5 mV threshold sigma, a minimum device has 55 mV
 
 * estimated wire loads
 cwell top vss 2f $ estimated n-well of xchg and xtop, follows the top plate

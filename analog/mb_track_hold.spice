@@ -11,10 +11,10 @@ xrdbufn rdon rdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xrdbufp rdon rdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04 $ drives two switch inputs
 
 * track and read switches, bootstrap side on the input and on the summing node
-xtrackp inp holdp trkon vdd vss mb_boot_gate
-xtrackn inn holdn trkon vdd vss mb_boot_gate
-xreadp sump holdp rdon vdd vss mb_boot_gate
-xreadn sumn holdn rdon vdd vss mb_boot_gate
+xtrackp inp holdp trkon vdd vss mb_boot_gate $ 0.45 ns tracking target with the 2 kOhm source
+xtrackn inn holdn trkon vdd vss mb_boot_gate $ mirror of xtrackp
+xreadp sump holdp rdon vdd vss mb_boot_gate wn=1.68 wp=1.68 wb=0.42 cb=3 lb=1 $ settles 127 fF onto the node within 3 ns, long xin keeps its draw from the node small
+xreadn sumn holdn rdon vdd vss mb_boot_gate wn=1.68 wp=1.68 wb=0.42 cb=3 lb=1 $ mirror of xreadp
 
 * Dummy junctions, so that the hold node carries the same junction per unit of C_h as a
 * CDAC plate. That plate's unit slice is three minimum nfet and three minimum pfet drains

@@ -72,6 +72,9 @@ xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn vcm clk
 + sum_rst dac_pre par6 par5 par4 par3 par2 par1 par0 anti6 anti5 anti4 anti3 anti2 anti1 anti0
 + cmp_en cmp vdd 0 mb_core
 
+* the summing node floats until the first reset, so the operating point starts it at the common level
+.ic v(xcore.sump)=0.9 v(xcore.sumn)=0.9
+
 .tran 200p {tstop}
 
 .control
@@ -80,7 +83,21 @@ save v(vdd) v(clk) v(cmp) v(sum_rst) v(valid) v(code7) v(code6) v(code5) v(code4
 save v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk10) v(trk11)
 save v(sp0) v(sn0) v(sp1) v(sn1) v(sp2) v(sn2) i(vdd) i(vrefp) i(vrefn) i(vcm)
 save v(xcore.sump) v(xcore.sumn)
+* nodes of one boot gate of each kind, for the stress check after the run
+save v(xcore.xbank0.xcell0.trkon) v(inp0) v(xcore.xbank0.xcell0.holdp) v(xcore.xbank0.xcell0.rdon) v(xcore.sump) v(xcore.xreset.rst_on) v(vcm) v(xcore.xdac.par6_on) v(xcore.xdac.plate6p) v(xcore.xdac.par5_on) v(xcore.xdac.plate5p) v(xcore.xdac.par4_on) v(xcore.xdac.plate4p) v(xcore.xdac.par3_on) v(xcore.xdac.plate3p) v(xcore.xdac.par2_on) v(xcore.xdac.plate2p) v(xcore.xdac.par1_on) v(xcore.xdac.plate1p) v(xcore.xdac.par0_on) v(xcore.xdac.plate0p)
+save v(xcore.xbank0.xcell0.xtrackp.onb) v(xcore.xbank0.xcell0.xtrackp.onx) v(xcore.xbank0.xcell0.xtrackp.hold) v(xcore.xbank0.xcell0.xtrackp.gate) v(xcore.xbank0.xcell0.xtrackp.bottom) v(xcore.xbank0.xcell0.xtrackp.top) v(xcore.xbank0.xcell0.xtrackp.pgate) v(xcore.xbank0.xcell0.xtrackp.mid)
+save v(xcore.xbank0.xcell0.xreadp.onb) v(xcore.xbank0.xcell0.xreadp.onx) v(xcore.xbank0.xcell0.xreadp.hold) v(xcore.xbank0.xcell0.xreadp.gate) v(xcore.xbank0.xcell0.xreadp.bottom) v(xcore.xbank0.xcell0.xreadp.top) v(xcore.xbank0.xcell0.xreadp.pgate) v(xcore.xbank0.xcell0.xreadp.mid)
+save v(xcore.xreset.xsetp.onb) v(xcore.xreset.xsetp.onx) v(xcore.xreset.xsetp.hold) v(xcore.xreset.xsetp.gate) v(xcore.xreset.xsetp.bottom) v(xcore.xreset.xsetp.top) v(xcore.xreset.xsetp.pgate) v(xcore.xreset.xsetp.mid)
+save v(xcore.xdac.xplate6p.xpar.onb) v(xcore.xdac.xplate6p.xpar.onx) v(xcore.xdac.xplate6p.xpar.hold) v(xcore.xdac.xplate6p.xpar.gate) v(xcore.xdac.xplate6p.xpar.bottom) v(xcore.xdac.xplate6p.xpar.top) v(xcore.xdac.xplate6p.xpar.pgate) v(xcore.xdac.xplate6p.xpar.mid)
+save v(xcore.xdac.xplate5p.xpar.onb) v(xcore.xdac.xplate5p.xpar.onx) v(xcore.xdac.xplate5p.xpar.hold) v(xcore.xdac.xplate5p.xpar.gate) v(xcore.xdac.xplate5p.xpar.bottom) v(xcore.xdac.xplate5p.xpar.top) v(xcore.xdac.xplate5p.xpar.pgate) v(xcore.xdac.xplate5p.xpar.mid)
+save v(xcore.xdac.xplate4p.xpar.onb) v(xcore.xdac.xplate4p.xpar.onx) v(xcore.xdac.xplate4p.xpar.hold) v(xcore.xdac.xplate4p.xpar.gate) v(xcore.xdac.xplate4p.xpar.bottom) v(xcore.xdac.xplate4p.xpar.top) v(xcore.xdac.xplate4p.xpar.pgate) v(xcore.xdac.xplate4p.xpar.mid)
+save v(xcore.xdac.xplate3p.xpar.onb) v(xcore.xdac.xplate3p.xpar.onx) v(xcore.xdac.xplate3p.xpar.hold) v(xcore.xdac.xplate3p.xpar.gate) v(xcore.xdac.xplate3p.xpar.bottom) v(xcore.xdac.xplate3p.xpar.top) v(xcore.xdac.xplate3p.xpar.pgate) v(xcore.xdac.xplate3p.xpar.mid)
+save v(xcore.xdac.xplate2p.xpar.onb) v(xcore.xdac.xplate2p.xpar.onx) v(xcore.xdac.xplate2p.xpar.hold) v(xcore.xdac.xplate2p.xpar.gate) v(xcore.xdac.xplate2p.xpar.bottom) v(xcore.xdac.xplate2p.xpar.top) v(xcore.xdac.xplate2p.xpar.pgate) v(xcore.xdac.xplate2p.xpar.mid)
+save v(xcore.xdac.xplate1p.xpar.onb) v(xcore.xdac.xplate1p.xpar.onx) v(xcore.xdac.xplate1p.xpar.hold) v(xcore.xdac.xplate1p.xpar.gate) v(xcore.xdac.xplate1p.xpar.bottom) v(xcore.xdac.xplate1p.xpar.top) v(xcore.xdac.xplate1p.xpar.pgate) v(xcore.xdac.xplate1p.xpar.mid)
+save v(xcore.xdac.xplate0p.xpar.onb) v(xcore.xdac.xplate0p.xpar.onx) v(xcore.xdac.xplate0p.xpar.hold) v(xcore.xdac.xplate0p.xpar.gate) v(xcore.xdac.xplate0p.xpar.bottom) v(xcore.xdac.xplate0p.xpar.top) v(xcore.xdac.xplate0p.xpar.pgate) v(xcore.xdac.xplate0p.xpar.mid)
 run
+set filetype=binary
+write beamform_stress.raw v(vdd) v(xcore.xbank0.xcell0.trkon) v(xcore.xbank0.xcell0.xtrackp.onb) v(xcore.xbank0.xcell0.xtrackp.onx) v(xcore.xbank0.xcell0.xtrackp.hold) v(xcore.xbank0.xcell0.xtrackp.gate) v(inp0) v(xcore.xbank0.xcell0.holdp) v(xcore.xbank0.xcell0.xtrackp.bottom) v(xcore.xbank0.xcell0.xtrackp.top) v(xcore.xbank0.xcell0.xtrackp.pgate) v(xcore.xbank0.xcell0.xtrackp.mid) v(xcore.xbank0.xcell0.rdon) v(xcore.xbank0.xcell0.xreadp.onb) v(xcore.xbank0.xcell0.xreadp.onx) v(xcore.xbank0.xcell0.xreadp.hold) v(xcore.xbank0.xcell0.xreadp.gate) v(xcore.sump) v(xcore.xbank0.xcell0.xreadp.bottom) v(xcore.xbank0.xcell0.xreadp.top) v(xcore.xbank0.xcell0.xreadp.pgate) v(xcore.xbank0.xcell0.xreadp.mid) v(xcore.xreset.rst_on) v(xcore.xreset.xsetp.onb) v(xcore.xreset.xsetp.onx) v(xcore.xreset.xsetp.hold) v(xcore.xreset.xsetp.gate) v(vcm) v(xcore.xreset.xsetp.bottom) v(xcore.xreset.xsetp.top) v(xcore.xreset.xsetp.pgate) v(xcore.xreset.xsetp.mid) v(xcore.xdac.par6_on) v(xcore.xdac.xplate6p.xpar.onb) v(xcore.xdac.xplate6p.xpar.onx) v(xcore.xdac.xplate6p.xpar.hold) v(xcore.xdac.xplate6p.xpar.gate) v(xcore.xdac.plate6p) v(xcore.xdac.xplate6p.xpar.bottom) v(xcore.xdac.xplate6p.xpar.top) v(xcore.xdac.xplate6p.xpar.pgate) v(xcore.xdac.xplate6p.xpar.mid) v(xcore.xdac.par5_on) v(xcore.xdac.xplate5p.xpar.onb) v(xcore.xdac.xplate5p.xpar.onx) v(xcore.xdac.xplate5p.xpar.hold) v(xcore.xdac.xplate5p.xpar.gate) v(xcore.xdac.plate5p) v(xcore.xdac.xplate5p.xpar.bottom) v(xcore.xdac.xplate5p.xpar.top) v(xcore.xdac.xplate5p.xpar.pgate) v(xcore.xdac.xplate5p.xpar.mid) v(xcore.xdac.par4_on) v(xcore.xdac.xplate4p.xpar.onb) v(xcore.xdac.xplate4p.xpar.onx) v(xcore.xdac.xplate4p.xpar.hold) v(xcore.xdac.xplate4p.xpar.gate) v(xcore.xdac.plate4p) v(xcore.xdac.xplate4p.xpar.bottom) v(xcore.xdac.xplate4p.xpar.top) v(xcore.xdac.xplate4p.xpar.pgate) v(xcore.xdac.xplate4p.xpar.mid) v(xcore.xdac.par3_on) v(xcore.xdac.xplate3p.xpar.onb) v(xcore.xdac.xplate3p.xpar.onx) v(xcore.xdac.xplate3p.xpar.hold) v(xcore.xdac.xplate3p.xpar.gate) v(xcore.xdac.plate3p) v(xcore.xdac.xplate3p.xpar.bottom) v(xcore.xdac.xplate3p.xpar.top) v(xcore.xdac.xplate3p.xpar.pgate) v(xcore.xdac.xplate3p.xpar.mid) v(xcore.xdac.par2_on) v(xcore.xdac.xplate2p.xpar.onb) v(xcore.xdac.xplate2p.xpar.onx) v(xcore.xdac.xplate2p.xpar.hold) v(xcore.xdac.xplate2p.xpar.gate) v(xcore.xdac.plate2p) v(xcore.xdac.xplate2p.xpar.bottom) v(xcore.xdac.xplate2p.xpar.top) v(xcore.xdac.xplate2p.xpar.pgate) v(xcore.xdac.xplate2p.xpar.mid) v(xcore.xdac.par1_on) v(xcore.xdac.xplate1p.xpar.onb) v(xcore.xdac.xplate1p.xpar.onx) v(xcore.xdac.xplate1p.xpar.hold) v(xcore.xdac.xplate1p.xpar.gate) v(xcore.xdac.plate1p) v(xcore.xdac.xplate1p.xpar.bottom) v(xcore.xdac.xplate1p.xpar.top) v(xcore.xdac.xplate1p.xpar.pgate) v(xcore.xdac.xplate1p.xpar.mid) v(xcore.xdac.par0_on) v(xcore.xdac.xplate0p.xpar.onb) v(xcore.xdac.xplate0p.xpar.onx) v(xcore.xdac.xplate0p.xpar.hold) v(xcore.xdac.xplate0p.xpar.gate) v(xcore.xdac.plate0p) v(xcore.xdac.xplate0p.xpar.bottom) v(xcore.xdac.xplate0p.xpar.top) v(xcore.xdac.xplate0p.xpar.pgate) v(xcore.xdac.xplate0p.xpar.mid)
 
 let half = v(vdd)[0] / 2
 let vrefp_volts = 1.35

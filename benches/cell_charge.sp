@@ -72,6 +72,10 @@ xreference reference 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=48 mult=48
 rbiasreference cm reference 1g
 gcalreference 0 reference calsource 0 1u
 
+* The summing nodes float until the first reset, so the operating point starts them at
+* the common level; without it gmin stepping failed in one mismatch sample.
+.ic v(sump0)=0.9 v(sumn0)=0.9 v(sump1)=0.9 v(sumn1)=0.9 v(sump2)=0.9 v(sumn2)=0.9 v(sump3)=0.9 v(sumn3)=0.9
+
 .tran 20p 425n
 
 .control

@@ -47,6 +47,9 @@ xreference reference 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=48 mult=48
 rbiasreference cm reference 1g
 gcalreference 0 reference calsource 0 1u
 
+* the node floats until the first reset, so the operating point starts it at the common level
+.ic v(sump)=0.9 v(sumn)=0.9
+
 .tran 20p 116n
 
 .control

@@ -1,5 +1,5 @@
-Switches and delay bank
-=======================
+Switches, delay bank and summing-node reset
+===========================================
 
 Boot gate
 ---------
@@ -20,68 +20,257 @@ wn         4       main nfet width (um)
 wp         4       main pfet width (um)
 wb         0.84    width of the bootstrap path devices (um)
 cb         6       side of the square bootstrap capacitor (um)
+lb         0.15    length of xin, the bottom plate switch (um)
 ========== ======= =========================================
 
-The hold device (4 um), its inverter and the discharge device (0.42 um) have fixed sizes.
-An instance with a much larger ``wn`` or ``cb`` must be checked for a bottom plate dip.
+The hold device (4 um), its inverter and the discharge device have fixed sizes. An instance
+with a much larger ``wn`` or ``cb`` must be checked for a bottom plate dip.
+
+Between the gate's rise and the release of xhold, xin and xhold both conduct, and a current
+flows from terminal a to vss. Where terminal a is driven (the track switch from the 2 kOhm
+source, the reset from vcm) that charge is replaced. Where terminal a floats, the charge is
+lost from the node, and its spread from gate to gate is a spread of offsets. Such a switch
+sets ``lb`` long, which cuts that current while the bottom plate still settles within the
+first nanosecond.
+
+The gate's fall at turn-off decides how the channel charge of the opening switch divides
+between its two terminals. It is set by xdis, which is 1.5 x 0.5 um. At the minimum size the
+PDK gives an nfet a threshold sigma of 55 mV (3.36 mV um over the root of the area, times a
+geometry factor of 4.1 for 0.42 x 0.15 um), against 5 mV at 1.5 x 0.5 um.
 
 Track-and-hold cell
 -------------------
 
-mb_track_hold holds each side of an element on 48 separate ``cap_mim_m3_1`` units of
-1 x 1 um (126.96 fF at typical) between a track switch (terminal a on the input pin) and a
-read switch (terminal a on the summing node). The parameter ``dummies`` (default 132) adds
-that many minimum nfet and pfet drains on each hold node, the same devices as the CDAC's
-unit slice, as devices with drain and source both on the node and the gate off, so that
-the hold node carries the same junction per unit as a CDAC unit and passes no channel
-current. At zero no dummy is left. The hold node's own junction from its two switches is 9.38 fF at
-0.9 V at typical (AC run of two off boot gates, schematic), 0.195 fF per unit.
+mb_track_hold holds each side of an element on 48 ``cap_mim_m3_1`` units of 1 x 1 um
+(126.96 fF at typical) between a track switch (terminal a on the input pin) and a read
+switch (terminal a on the summing node). Each side's 48 units are one instance with
+``m = 48`` and ``mult = 48``. ngspice copies the kit's subcircuit 48 times, and the kit
+divides the mismatch of ``mult`` units by its root, so the array draws one mismatch value of
+the right size (40 draws at tt_mm gave 0.51 % sigma against 0.33 % and 0.43 % for 48 separate
+units, 0.40 % by the formula). The parameter ``dummies`` (default 132) adds that many minimum
+nfet and pfet drains on each hold node, the same devices as the CDAC's unit slice, as
+devices with drain and source both on the node and the gate off, so that the hold node
+carries the same junction per unit as a CDAC unit and passes no channel current. At zero no
+dummy is left. The hold node's own junction from its two switches is 9.38 fF at 0.9 V at
+typical (AC run of two off boot gates, schematic), 0.195 fF per unit.
+
+=============== ==== ==== ==== ==== ==== ==============================================
+Switch          wn   wp   wb   cb   lb   Sized for
+=============== ==== ==== ==== ==== ==== ==============================================
+track (a input) 4    4    0.84 6    0.15 0.45 ns tracking target with the 2 kOhm source
+read (a node)   1.68 1.68 0.42 3    1    127 fF onto the node within 3 ns
+=============== ==== ==== ==== ==== ==== ==============================================
+
+The read switch needs a few kOhm, because the hold capacitor shares into a node of about
+1 pF and the first decision comes 4 ns after rd rises. At the track switch's size it took
+about 25 fC from the floating node at turn-on, and its spread from cell to cell was the
+largest part of the cell offset.
 
 mb_delay_bank places four cells on one input pair and passes ``dummies`` down to
 them. It is not a sign-off cell: decks include it as
 ``.include $ROOT/analog/mb_delay_bank.spice``.
 
+Summing-node reset
+------------------
+
+mb_sum_reset sets sump and sumn to the pin vcm from c9 rise to c0 rise, which leaves the node
+at zero differential charge and at a defined common level. Each side has its own
+mb_boot_gate (wn = wp = 0.84 um, wb = 0.42 um, cb = 2) with terminal a on vcm, so the
+bootstrap draws its charge from the pin and not from the node. vcm is 0.9 V from the bench
+through 50 Ohm, like vrefp and vrefn. rst enters through its own inverter and a restoring
+stage.
+
+========== =====================================================
+Port       Description
+========== =====================================================
+sump, sumn summing node
+vcm        common level of the summing node, 0.9 V
+rst        reset, high from c9 rise to c0 rise
+vdd, vss   supply
+========== =====================================================
+
+mb_core passes vcm from its own pin of that name, which follows vrefn in its port list.
+
 Benches
 -------
 
-Each post script reads the binary raw file of its deck and has a test file in tests/ (run
-with ``tclsh tests/NAME.test``).
+Each post script reads the binary raw file or the text file of its deck and has a test
+file in tests/ (run with ``tclsh tests/NAME.test``).
 
 ================= ============================================== ===========================
 Bench             Stimulus                                       Figures
 ================= ============================================== ===========================
-boot_gate_ron     seven switches from 0.4 V to 1.4 V, 20 uA      ron_max_ohm, vgc_max_v
+boot_gate_ron     seven switches from 0.4 V to 1.4 V, 20 uA      ron_max_ohm, vgc_max_v,
+                                                                 vgc_over_vdd, stress_max_v,
+                                                                 stress_over_vdd
 track_step        0.6 V differential step through 2 kOhm         track_tau_ns (as used),
                                                                  track_tau_bare_ns (no dummy)
 track_hold_read   -0.3, 0 and 0.3 V held and read onto a node    pedestal_lsb,
                   with two cells holding 0 V and 0.4 pF a side   gain_error_pct
+cell_charge       four cells, each alone on a node reset to vcm  cell_offset_lsb, cell_gain,
+                  with 0.5 pF a side, holding -0.3, 0 and 0.3 V  hold_offset_mv, hold_gain,
+                  in successive periods with the core's timing   hold_ff
+cell_sensitivity  one cell, the reset and the CDAC on one node,  offset_estimate_lsb and a
+                  each device's threshold shifted by 20 mV       ranked table
+sum_reset         node 0.2 V below vcm and 0.2 V apart, reset    residue_positive_lsb,
+                  for 10 ns                                      residue_negative_lsb,
+                                                                 reset_cm_v
 ================= ============================================== ===========================
 
+vgc is the largest voltage from a device's gate to its drain or source, and stress the
+largest between any two of its four terminals, both over the whole transient. In
+cell_charge the charge that a cell puts on its node is the step of the node's differential
+voltage across the read times the node's capacitance a side, which a calibration charge of
+11 fC in the last read measures. One element LSB is the charge of C_h at 6.25 mV, C_h being
+measured on a lone 48-unit array. A straight line through the three levels gives the cell's
+offset and its charge per volt (cell_gain, about 1.68 because the hold node's junctions hold
+charge too), and the same fit of the hold node's differential just before rd gives the
+track switch's part alone. The figures are the first cell's. The post script prints every
+cell's line, and the statistics below use all four. cell_sensitivity prints the held charge
+moved per volt of threshold for each device of the positive track and read switches and of
+the CDAC's bit 6 parallel switch, and ranks them by that times the device's threshold
+sigma.
+
 The tracking time constant is the 10 % to 90 % time of the hold node's differential step
-divided by ln 9. The held charge is the summing node's differential voltage times its
-capacitance a side, which a calibration charge of 11 fC after the read measures, and it is
-compared with C_h times the input, C_h being measured on a lone 48-unit array.
+divided by ln 9.
 
 Results
 -------
 
-Schematic runs of ``signoff sim`` on the benches above.
+Schematic runs of ``signoff sim signoff/mitral_beam.toml BENCH --corner CORNER``, with
+``-j`` and ``--out`` added.
 
-================= ========= ========= =========
-Figure            typical   slow_cold fast_hot
-================= ========= ========= =========
-ron_max_ohm       256.3     309.3     235.3
-vgc_max_v         1.947     1.785     2.110
-track_tau_ns      0.514     0.628     0.421
-track_tau_bare_ns 0.350     0.446     0.275
-pedestal_lsb      0.000     0.000     0.000
-gain_error_pct    69.57     57.56     81.84
-================= ========= ========= =========
+====================== ========= ========= ========= ===================================
+Figure                 typical   slow_cold fast_hot  First circuit (typ, slow, fast)
+====================== ========= ========= ========= ===================================
+ron_max_ohm            263.2     319.6     240.5     256.3, 309.3, 235.3
+vgc_max_v              2.076     1.905     2.237     1.947, 1.785, 2.110
+vgc_over_vdd           1.153     1.176     1.130
+stress_max_v           2.870     2.755     2.971
+track_tau_ns           0.509     0.624     0.417     0.514, 0.628, 0.421
+track_tau_bare_ns      0.345     0.441     0.270     0.350, 0.446, 0.275
+residue_positive_lsb   0.953     5.275     0.035
+residue_negative_lsb   -0.953    -5.275    -0.035
+reset_cm_v             0.894     0.860     0.899
+====================== ========= ========= ========= ===================================
 
-The gate-to-channel voltage exceeds vdd at every corner within 0.2 ns of the control edges,
-from Miller coupling onto nodes held at a rail. It equals vdd in the on and off phases. The
-pedestal is zero because a corner run has no mismatch. The gain error is the hold node's
-junctions, dummies included, and wire load against the MIM units of C_h alone; it is
-meant to equal the CDAC unit's own junction share (63 % at typical, 77 % at fast_hot,
-from cdac_step), and the code step that results is measured by the range bench. The
-tracking time constant with the dummies misses the 0.45 ns target at slow_cold.
+The first circuit's figures are from the earlier version of this description. The reset
+to vcm leaves a part of a 0.2 V difference that grows at slow_cold, where the two
+0.84 um gates each drive a side on their own instead of sharing the charge between the
+sides. In the core the node enters the reset with only the last residue of a conversion,
+and beamform at slow_cold converts within 0.52 LSB, but the reset gates need to be wider
+(design failure note "The reset to vcm leaves part of a large difference"). The pedestal and gain error of track_hold_read were not rerun.
+
+Cell offset under mismatch
+--------------------------
+
+The per-cell offsets repeat every four conversions, and no fit of offset and gain removes
+them. The table gives the sigma over the four cells of each sample, from ``cell_charge
+--corner typical --samples 8`` (32 cells, schematic), for the first circuit, for the three
+recorded attempts that led to the present circuit, and for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 12 12 10
+
+   * - Circuit
+     - Cells
+     - Cell offset (element LSB)
+     - Hold node offset (element LSB)
+     - Charge per volt (sigma)
+   * - first circuit: xdis 0.42 x 0.15 um, read switch at the track switch's size
+     - 32
+     - 1.41
+     - 0.77
+     - 0.11 %
+   * - 1: xdis 1.5 x 0.5 um, xin, xbot and xcas doubled in width and length
+     - 16
+     - 3.05
+     - 0.17
+     - 0.75 %
+   * - 2: as 1, read switch wn = wp = 0.84 um, wb = 0.42 um, cb = 2
+     - 4
+     - 1.74
+     - 0.21
+     - 0.95 %
+   * - 3: first circuit with xdis 1.5 x 0.5 um and the read switch of 2
+     - 8
+     - 0.85
+     - 0.27
+     - 0.44 %
+   * - 3 with xin 1 um long in the read switch (lb = 1)
+     - 32
+     - 0.67
+     - 0.31
+     - 0.36 %
+   * - present: as the line above, read switch wn = wp = 1.68 um, cb = 3
+     - 32
+     - 0.57
+     - 0.30
+     - 0.14 %
+
+Runs that were stopped before eight samples give fewer cells. Two further circuits, with
+the timing devices of every boot gate at 0.84 x 0.3 um or longer and with MIM capacitors
+on pgate, hold and the discharge node, gave 1.87 (8 cells) and 2.24 element LSB (12 cells),
+because the longer overlap of xin and xhold took more charge from the node. The row
+cell_offset asks for 0.5 element LSB, the plan's figure for a cell offset with which five
+samples of the main row stay within 1.5 LSB. On the first cell alone, as the row counts it,
+the present circuit gives 0.60 (`signoff sim signoff/mitral_beam.toml cell_charge --corner
+typical --samples 8`), so the row is still open.
+
+cell_sensitivity on the first circuit ranked the devices of the positive track switch
+as follows (typical, schematic; the run reached the time limit of 30 minutes after the track
+switch and the first read device, and has 120 minutes now). The sigma is the PDK's
+threshold sigma of the device, and the last column their product a side.
+
+============ ============ =============== ========== ===========
+Device       W x L (um)   LSB per mV      Sigma (mV) LSB a side
+============ ============ =============== ========== ===========
+xdis         0.42 x 0.15  -0.0173         55.5       0.96
+xin          0.84 x 0.15  0.0124          24.3       0.30
+xbot         0.84 x 0.15  0.0100          24.3       0.24
+xmn          4 x 0.15     0.0192          6.9        0.13
+xcas         0.84 x 0.15  -0.0033         24.3       0.08
+============ ============ =============== ========== ===========
+
+The first read device, the read switch's input inverter nfet, gave 0.23 LSB a side. An
+exploratory deck (one read switch between a floating 1 pF node at 0.9 V and 0.17 pF, each
+device shifted by 20 mV, ``ngspice -b`` at typical) put xstart (0.72), xin (0.65), xholdn
+(0.50) and xtop (0.37 element LSB a side) first in the read switch, all of which set how
+long xin and xhold conduct together. The CDAC's switches were not ranked: the deck lists
+bit 6's parallel switch, but no run reached it.
+
+Gate stress
+-----------
+
+No gate-to-channel voltage may exceed vdd. boot_gate_ron and beamform measure it over the
+whole transient, the latter on one boot gate of each kind in the core: the track and read
+switches of the first cell, the positive reset gate and the positive parallel switch of
+each CDAC bit.
+
+STRESS_TABLE
+
+The excess comes at turn-on, on xtop: onx's rising edge lifts pgate above vdd through the
+gate-drain capacitance of xstart and xpgup while the gate is still at vss, and the larger
+xdis now pulls the gate 0.22 V below vss as it turns off (boot_gate_ron at typical). In the core the control
+edges arrive faster than from the bench's 50 Ohm source, so the excess is larger there.
+Three changes were tried on an exploratory deck of the gate alone (``ngspice -b`` at
+typical, between a 1 pF node and a 0.17 pF hold), each against 1.93 V for the first
+circuit:
+
+* a 1 x 1 um MIM capacitor from pgate to the top plate: xtop fell to 1.89 V, and the hold
+  node then rose to 1.91 V when onx rose;
+* a 2 x 2 um capacitor from pgate to vdd and 1 x 1 um from hold to vss: 1.885 V, with xchg
+  and xholdn next at 1.86 V;
+* the same with the larger xdis and 1 x 1 um on its drain: 1.94 to 1.95 V on the bench.
+
+None reached 1.8 V. After the largest term, each control inverter's own output is kicked 35
+to 50 mV past its rail through gate-drain capacitance by a 100 ps input edge (onb at 1.85
+V at typical), which no sizing removes. The capacitors also lengthen the overlap of xin and
+xhold, and with them the cell offset rose to 1.9 to 2.2 element LSB, so the present circuit
+has none. The row boot_gate_stress stays open.
+
+Between any two terminals the figure is larger by construction: the bootstrapped gate sits
+at v(a) plus about 0.85 vdd over a p-substrate at vss, so xmn, xin and xfollow see up to
+2.7 V from gate to bulk and xcas up to v(a) plus a threshold from drain to source. Only
+isolated p-wells tied to terminal a would bring those within vdd.

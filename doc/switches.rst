@@ -30,8 +30,8 @@ Between the gate's rise and the release of xhold, xin and xhold both conduct, an
 flows from terminal a to vss. Where terminal a is driven (the track switch from the 2 kOhm
 source, the reset from vcm) that charge is replaced. Where terminal a floats, the charge is
 lost from the node, and its spread from gate to gate is a spread of offsets. Such a switch
-sets ``lb`` long, which cuts that current while the bottom plate still settles within the
-first nanosecond.
+sets ``lb`` long, which cuts that current. The read switch, with lb = 1, still settles its
+hold onto the node within 3 ns.
 
 The gate's fall at turn-off decides how the channel charge of the opening switch divides
 between its two terminals. It is set by xdis, which is 1.5 x 0.5 um. At the minimum size the
@@ -46,8 +46,11 @@ mb_track_hold holds each side of an element on 48 ``cap_mim_m3_1`` units of 1 x 
 switch (terminal a on the summing node). Each side's 48 units are one instance with
 ``m = 48`` and ``mult = 48``. ngspice copies the kit's subcircuit 48 times, and the kit
 divides the mismatch of ``mult`` units by its root, so the array draws one mismatch value of
-the right size (40 draws at tt_mm gave 0.51 % sigma against 0.33 % and 0.43 % for 48 separate
-units, 0.40 % by the formula). The parameter ``dummies`` (default 132) adds that many minimum
+about the right size. Over the same eight seeds the first cell of cell_charge gave an offset
+of 0.600 element LSB sigma with one instance and 0.598 with 48 separate units, and a charge
+per volt of 0.15 % and 0.09 % sigma, so the single draw is if anything pessimistic
+(``cell_charge --corner typical --samples 8``, schematic). The other three cells are not
+comparable, because the separate units shift which random values the later devices draw. The parameter ``dummies`` (default 132) adds that many minimum
 nfet and pfet drains on each hold node, the same devices as the CDAC's unit slice, as
 devices with drain and source both on the node and the gate off, so that the hold node
 carries the same junction per unit as a CDAC unit and passes no channel current. At zero no
@@ -63,8 +66,8 @@ read (a node)   1.68 1.68 0.42 3    1    127 fF onto the node within 3 ns
 
 The read switch needs a few kOhm, because the hold capacitor shares into a node of about
 1 pF and the first decision comes 4 ns after rd rises. At the track switch's size it took
-about 25 fC from the floating node at turn-on, and its spread from cell to cell was the
-largest part of the cell offset.
+about 25 fC from the floating node at turn-on (design review of the first circuit, R11),
+and its spread from cell to cell was the largest part of the cell offset.
 
 mb_delay_bank places four cells on one input pair and passes ``dummies`` down to
 them. It is not a sign-off cell: decks include it as
@@ -248,7 +251,20 @@ whole transient, the latter on one boot gate of each kind in the core: the track
 switches of the first cell, the positive reset gate and the positive parallel switch of
 each CDAC bit.
 
-STRESS_TABLE
+=================================== ========= ========= =========
+Largest gate-to-channel voltage     typical   slow_cold fast_hot
+=================================== ========= ========= =========
+boot_gate_ron bench, first circuit  1.947 V   1.785 V   2.110 V
+boot_gate_ron bench                 2.076 V   1.905 V   2.237 V
+the same over vdd                   1.153     1.176     1.130
+beamform, core                      2.172 V   2.014 V   2.334 V
+the same over vdd                   1.206     1.243     1.179
+=================================== ========= ========= =========
+
+The core figures are from ``beamform --corner typical --samples 5`` (the nominal run),
+``--corner slow_cold --samples 0`` and ``--corner fast_hot --samples 0``, schematic. At
+typical and slow_cold the largest is xtop of a CDAC bit 0 or the reset gate, at fast_hot
+xcas of the same gates, whose gate is pulled below vss while its own gate sits at vdd.
 
 The excess comes at turn-on, on xtop: onx's rising edge lifts pgate above vdd through the
 gate-drain capacitance of xstart and xpgup while the gate is still at vss, and the larger

@@ -14,11 +14,11 @@ of each reset and at every decision (c1 to c8 fall) of the sixteen conversions:
 ========== ================= ================= =======================================
 Corner     At the decisions  End of reset      Run
 ========== ================= ================= =======================================
-typical    0.793 to 0.843 V  0.900 V           ``beamform --corner typical``
+typical    0.793 to 0.843 V  0.900 V           ``beamform --corner typical --samples 5``
 slow_cold  0.799 to 0.850 V  0.888 V           ``beamform --corner slow_cold --samples 0``
-fast_hot   FAST_CM           FAST_RESET        ``beamform --corner fast_hot --samples 0``
+fast_hot   0.765 to 0.830 V  0.900 V           ``beamform --corner fast_hot --samples 0``
 ========== ================= ================= =======================================
 
 The runs are ``signoff sim signoff/mitral_beam.toml`` on the schematic. The level still
-falls by 50 to 110 mV after the reset, because the read and CDAC switches take their
+falls by 40 to 140 mV after the reset, because the read and CDAC switches take their
 bootstrap charge from the node.

@@ -11,4 +11,6 @@ The bridges now drive an unknown level low (out_undef = 0), which is the state t
 logic's reset gives every control line, and the summing node, which floats until the first
 reset, starts at 0.9 V through an .ic line. beamform has a parameter quiet, the time before
 which every input sits at 0.9 V. `signoff sim signoff/mitral_beam.toml beamform --corner
-typical --samples 0 --at quiet=1e-7` (schematic) QUIET_RESULT
+typical --samples 0 --at quiet=1e-7` (schematic) then ran to its end and converted within
+0.725 LSB after the fit (gain 1.018), against 0.843 LSB for the same circuit with the
+sines running from time zero.

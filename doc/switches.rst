@@ -243,6 +243,38 @@ device shifted by 20 mV, ``ngspice -b`` at typical) put xstart (0.72), xin (0.65
 long xin and xhold conduct together. The CDAC's switches were not ranked: the deck lists
 bit 6's parallel switch, but no run reached it.
 
+Beamformed conversion
+---------------------
+
+beamform prints the mean error after the fit of the conversions that share a residue mod 4,
+which is where a cell's own offset shows, and the largest of the four as pattern_lsb.
+
+========================= ========= ======= ============================== ==========
+Run                       Error     Gain    Mean error by conversion mod 4 Circuit
+========================= ========= ======= ============================== ==========
+typical                   0.915     1.028   +0.08 +0.04 -0.36 +0.24        first
+typical, sample 1         2.194     1.029   -0.31 -0.09 -0.73 +1.13        first
+slow_cold                 0.427     1.027   +0.10 -0.20 +0.13 -0.03        first
+fast_hot                  1.079     1.011   +0.12 +0.04 -0.42 +0.26        first
+typical                   0.843     1.016   -0.06 +0.19 -0.43 +0.29        present
+typical, sample 1         0.738     1.017   -0.03 -0.01 +0.15 -0.11        present
+typical, sample 2         0.633     1.022   -0.14 -0.04 -0.06 +0.23        present
+typical, sample 3         0.947     1.019   -0.32 -0.02 -0.08 +0.42        present
+typical, sample 4         0.802     1.020   +0.33 -0.09 -0.38 +0.14        present
+typical, sample 5         0.537     1.016   -0.20 +0.06 -0.05 +0.18        present
+slow_cold                 0.516     1.010   +0.14 -0.21 +0.08 -0.01        present
+fast_hot                  0.851     1.031   +0.27 -0.23 -0.09 +0.04        present
+========================= ========= ======= ============================== ==========
+
+Errors are in LSB after the fit of offset and gain, from ``signoff sim
+signoff/mitral_beam.toml beamform --corner C``, with ``--samples 5`` at typical and
+``--samples 0`` at the other corners, schematic. The first circuit's runs have 48 separate
+units a hold array; with one instance each its typical error moved from 0.915 to 0.917 LSB. The
+five samples of the present circuit give 0.54 to 0.95 LSB, so the row
+beamformed_conversion_mismatch (every sample within 1.5 LSB) is met, against 1.07 to 2.19
+LSB for the first circuit. The code gain moved by -1.2 %, -1.7 % and +2.0 % at typical,
+slow_cold and fast_hot, and the range bench judges the code step that follows.
+
 Gate stress
 -----------
 

@@ -273,7 +273,10 @@ units a hold array; with one instance each its typical error moved from 0.915 to
 five samples of the present circuit give 0.54 to 0.95 LSB, so the row
 beamformed_conversion_mismatch (every sample within 1.5 LSB) is met, against 1.07 to 2.19
 LSB for the first circuit. The code gain moved by -1.2 %, -1.7 % and +2.0 % at typical,
-slow_cold and fast_hot, and the range bench judges the code step that follows.
+slow_cold and fast_hot. The range bench then gives a code step of 6.128, 6.180 and 6.076 mV
+at typical, slow_cold and fast_hot, inside 6.0625 to 6.4375 mV but only 0.2 % above the
+minimum at fast_hot, with codes 0 and 255 at full scale and none pinned at 90 % (``signoff
+sim signoff/mitral_beam.toml range --corner C --samples 0``, schematic).
 
 Gate stress
 -----------

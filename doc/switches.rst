@@ -243,6 +243,27 @@ device shifted by 20 mV, ``ngspice -b`` at typical) put xstart (0.72), xin (0.65
 long xin and xhold conduct together. The CDAC's switches were not ranked: the deck lists
 bit 6's parallel switch, but no run reached it.
 
+On the present circuit the same bench ranks the track switch first, at 0.59 element LSB
+sigma for a cell against 0.16 for the read switch, and estimates 0.61 in all against the
+0.57 measured (``cell_sensitivity --corner typical --samples 0``, schematic, read from its
+sensitivity file after the cell's 36 devices; the CDAC's part had not finished):
+
+============ ============ =============== ========== ===========
+Device       W x L (um)   LSB per mV      Sigma (mV) LSB a side
+============ ============ =============== ========== ===========
+track xbot   0.84 x 0.15  0.0126          24.3       0.31
+track xin    0.84 x 0.15  0.0088          24.3       0.21
+track xmn    4 x 0.15     0.0155          6.9        0.11
+track xcas   0.84 x 0.15  -0.0039         24.3       0.09
+track xdis   1.5 x 0.5    -0.0178         5.3        0.09
+read xcas    0.42 x 0.15  0.0011          55.5       0.06
+============ ============ =============== ========== ===========
+
+xbot and xin of the track switch are the next to lengthen. An exploratory deck of the track
+switch alone put the track part at 0.42 element LSB with both at 1.68 x 0.3 um and the
+timing devices at 0.84 x 0.3 um, but that set raised the read switch's share in the cell
+bench, so it needs the read switch's own sizes kept apart.
+
 Beamformed conversion
 ---------------------
 

@@ -246,7 +246,7 @@ bit 6's parallel switch, but no run reached it.
 On the present circuit the same bench ranks the track switch first, at 0.59 element LSB
 sigma for a cell against 0.16 for the read switch, and estimates 0.61 in all against the
 0.57 measured (``cell_sensitivity --corner typical --samples 0``, schematic, read from its
-sensitivity file after the cell's 36 devices; the CDAC's part had not finished):
+run to its end):
 
 ============ ============ =============== ========== ===========
 Device       W x L (um)   LSB per mV      Sigma (mV) LSB a side
@@ -258,6 +258,12 @@ track xcas   0.84 x 0.15  -0.0039         24.3       0.09
 track xdis   1.5 x 0.5    -0.0178         5.3        0.09
 read xcas    0.42 x 0.15  0.0011          55.5       0.06
 ============ ============ =============== ========== ===========
+
+The CDAC's bit 6 parallel switch, measured in the same run on the charge that it adds with
+the cell, ranks xstart (0.32 element LSB a side), xtop (0.20), xholdn (0.20) and xinvn
+(0.18) first, 0.74 element LSB (0.25 LSB of the code) for the bit in all: the same
+overlap of xin and xhold, with terminal a on the floating node. That is a bit weight error
+and not a cell pattern, and the CDAC's switches keep the default lb.
 
 xbot and xin of the track switch are the next to lengthen. An exploratory deck of the track
 switch alone put the track part at 0.42 element LSB with both at 1.68 x 0.3 um and the

@@ -1,17 +1,20 @@
-range: every element at +-100 % and +-90 % of full scale, one level a conversion
+range: every element at its common mode, then at +-100 % and +-90 % of full scale
 .include $ROOT/analog/mb_delay_bank.spice
 .include $ROOT/analog/mb_core.spice
 
-* With this reset, conversion m samples at about 45 ns + m * 100 ns, so each level is
-* held from 70 ns before its sample instant until 30 ns after it: conversions 4 to 8 see
-* +100 %, -100 %, +90 %, -90 % and 0.
-.param tstop=980n
+* With this reset, conversion m samples at about 45 ns + m * 100 ns, and each level is held
+* from 70 ns before its sample instant until 30 ns after it. Conversions 0 to 3 see every
+* input at its common mode, 4 and 5 see +100 % and -100 %, 6 and 7 see +90 % and half a
+* code step above it, 8 and 9 the same at -90 %.
+.param tstop=1070n
 .param full=0.4
+.param half_code=1.5625m
 
 vdd vdd 0 {vdd}
 
 vlevel level 0 pwl(0 0 375n 0 376n {full} 475n {full} 476n {-full} 575n {-full} 576n {0.9*full}
-+ 675n {0.9*full} 676n {-0.9*full} 775n {-0.9*full} 776n 0)
++ 675n {0.9*full} 676n {0.9*full+half_code} 775n {0.9*full+half_code} 776n {-0.9*full}
++ 875n {-0.9*full} 876n {-0.9*full+half_code})
 vcm cm 0 0.9
 ep0 sp0 cm level 0 1
 en0 sn0 cm level 0 -1
@@ -63,7 +66,10 @@ atoanalog [dtrk0 dtrk1 dtrk2 dtrk3 dtrk4 dtrk5 dtrk6 dtrk7 dtrk8 dtrk9 dtrk10 dt
 +  sum_rst dac_pre par6 par5 par4 par3 par2 par1 par0
 +  anti6 anti5 anti4 anti3 anti2 anti1 anti0 cmp_en
 +  code7 code6 code5 code4 code3 code2 code1 code0 valid] toanalog
-.model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* An unknown logic output is driven low. At the default of half the supply every control line
+* sat at mid-rail through the operating point, and with every input at its common mode the
+* core's operating point failed.
+.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 
 xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn clk
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk10 trk11
@@ -75,34 +81,38 @@ xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn clk
 
 .control
 set num_threads=1
-save v(vdd) v(sum_rst) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(level) v(sum_rst) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
+save v(code1) v(code0) v(xcore.sump) v(xcore.sumn)
 run
 
 let half = v(vdd)[0] / 2
-let period_start = vector(10)
+let period_start = vector(11)
 let period = 1
-while period < 10
+while period < 11
   meas tran start_time when v(sum_rst)=$&half fall=$&period > /dev/null
   let period_start[period] = start_time
   let period = period + 1
 end
 
-* codes of conversions 4 to 8, read in the period after each
-let codes = vector(9)
+* codes of conversions 1 to 9, read in the period after each; conversion 0 reads a cell
+* that was never tracked
+let codes = vector(10)
 let invalid = 0
-let conversion = 4
-while conversion < 9
+let conversion = 1
+while conversion < 10
   let read_time = period_start[conversion + 1] + 20n
   meas tran valid_level find v(valid) at=$&read_time > /dev/null
-  if valid_level < half
-    let invalid = invalid + 1
+  if conversion >= 4
+    if valid_level < half
+      let invalid = invalid + 1
+    end
   end
   let code = 0
   let weight = 128
   let bit = 7
   while bit >= 0
-    meas tran level find v(code$&bit) at=$&read_time > /dev/null
-    if level > half
+    meas tran bit_level find v(code$&bit) at=$&read_time > /dev/null
+    if bit_level > half
       let code = code + weight
     end
     let weight = weight / 2
@@ -114,9 +124,6 @@ end
 
 let full_high = codes[4]
 let full_low = codes[5]
-let ninety_high = codes[6]
-let ninety_low = codes[7]
-let zero_code = codes[8]
 let reached = 0
 if full_high = 255
   if full_low = 0
@@ -124,23 +131,51 @@ if full_high = 255
   end
 end
 let pinned = 0
-if ninety_high = 255
-  let pinned = pinned + 1
+let conversion = 6
+while conversion < 10
+  if codes[conversion] = 255
+    let pinned = pinned + 1
+  end
+  if codes[conversion] = 0
+    let pinned = pinned + 1
+  end
+  let conversion = conversion + 1
 end
-if ninety_low = 0
-  let pinned = pinned + 1
-end
-let code_step_mv = 6.25 * 2 * 0.9 * 128 / (ninety_high - ninety_low)
 echo "invalid_conversions = $&invalid"
 if invalid = 0
   echo "code_full_high = $&full_high"
   echo "code_full_low = $&full_low"
-  echo "code_90_high = $&ninety_high"
-  echo "code_90_low = $&ninety_low"
-  echo "code_zero = $&zero_code"
   echo "full_scale_reached = $&reached"
   echo "pinned_at_90 = $&pinned"
-  echo "code_step_mv = $&code_step_mv"
+
+  echo "quiet_points 3"
+  let conversion = 1
+  while conversion < 4
+    let code = codes[conversion]
+    echo "quiet_code $&code"
+    let conversion = conversion + 1
+  end
+
+  * Each level is the element's differential input in mV at the sample instant. The node is
+  * read 1 ns after c8 rise, before bit 0's enable arrives through the logic's 1 ns delay,
+  * and 0.1 ns before c8 fall, where the last decision is taken. benches/range_codes.tcl
+  * fits the step.
+  echo "step_points 4"
+  let node = v(xcore.sump) - v(xcore.sumn)
+  let conversion = 6
+  while conversion < 10
+    let code = codes[conversion]
+    let clock_rise = floor(period_start[conversion] / 10n) * 10n
+    let sample_time = clock_rise + 5n
+    let before_time = clock_rise + 81n
+    let decision_time = clock_rise + 84.9n
+    meas tran sampled find v(level) at=$&sample_time > /dev/null
+    meas tran before find node at=$&before_time > /dev/null
+    meas tran decision find node at=$&decision_time > /dev/null
+    let level_mv = 2000 * sampled
+    echo "step_point $&level_mv $&code $&before $&decision"
+    let conversion = conversion + 1
+  end
 end
 .endc
 .end

@@ -55,7 +55,8 @@ proc read_stages {path} {
 
 # Bits connect from 6 down. One lsb is an eighth of the probe step at that stage, taken from
 # the run without a pulse. A pulse's charge stays on the node, so each bit's own move is the
-# change in the runs' difference since the bit before.
+# change in the runs' difference since the bit before. A settled bit gives the same node
+# before the probe and after it, so a switch that still conducts weakly shows there too.
 proc glitch_figures {stages} {
     set worst_move 0.0
     set worst_move_at {}
@@ -72,7 +73,7 @@ proc glitch_figures {stages} {
                 error "pattern $pattern, bit $bit: probe step $step is not positive"
             }
             dict set lsb $bit $step
-            set settling [expr {abs($settle - $final) / $step}]
+            set settling [expr {max(abs($settle - $final), abs($before - $final)) / $step}]
             if {$settling > $worst_settling || $worst_settling_at eq {}} {
                 set worst_settling $settling
                 set worst_settling_at [list $pattern $bit]

@@ -61,6 +61,11 @@ test settling-high-second {the worse settling is in pattern 1 and negative} -bod
     list $code [near [figure $output settling_lsb] 0.09] [near [figure $output glitch_move_lsb] 0]
 } -result {0 1 1}
 
+test drift-before-probe {a bit still moving before its probe counts as unsettled} -body {
+    lassign [post drift_before_probe] code output
+    list $code [near [figure $output settling_lsb] 0.06] [near [figure $output glitch_move_lsb] 0]
+} -result {0 1 1}
+
 foreach name {missing_bit no_reference reference_only garbled duplicate_line short_line flat_probe
         empty no_such_file} {
     test fails-on-$name "a bad log must fail and print no figure" -body {

@@ -30,14 +30,8 @@ xpre_ndrive pre_bar pre_on vdd vss mb_cdac_inverter wn=0.84 lengthn=0.5 wp=8 $ f
 
 * Each plate's units are one capacitor instance. ngspice multiplies the kit's MIM by m, and
 * the kit's MIM divides its mismatch by sqrt(w l mult) (it has no mf parameter), so with both
-* at the unit count the instance draws the mismatch of the sum of its units.
-
-* Each bit's bootstrap capacitor is about three times the load on its gate node, except at
-* bits 0 and 2. A boot gate takes charge from the node as it turns on, more with a larger
-* bootstrap, and the mismatch of its small devices sets how much. The smaller bootstrap of
-* those two bits narrows their spread enough to keep the MSB margin above zero under
-* mismatch. Bit 0's cannot shrink further, because at slow_cold it then still moves the node
-* 6 ns after its edge.
+* at the unit count the instance draws the mismatch of the sum of its units. Each bit's
+* bootstrap capacitor is about three times the load on its gate node.
 
 * bit 6
 xplate6p plate6p sump sumn vrefp pre_on pre_bar par6_on anti6_on vdd vss mb_cdac_plate units=64 wb=0.84 cb=8.4
@@ -64,8 +58,8 @@ xunits3p plate3p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 xunits3n plate3n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 
 * bit 2
-xplate2p plate2p sump sumn vrefp pre_on pre_bar par2_on anti2_on vdd vss mb_cdac_plate units=4 wb=0.42 cb=2.3
-xplate2n plate2n sumn sump vrefn pre_on pre_bar par2_on anti2_on vdd vss mb_cdac_plate units=4 wb=0.42 cb=2.3
+xplate2p plate2p sump sumn vrefp pre_on pre_bar par2_on anti2_on vdd vss mb_cdac_plate units=4 wb=0.42 cb=2.7
+xplate2n plate2n sumn sump vrefn pre_on pre_bar par2_on anti2_on vdd vss mb_cdac_plate units=4 wb=0.42 cb=2.7
 xunits2p plate2p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
 xunits2n plate2n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
 
@@ -76,8 +70,8 @@ xunits1p plate1p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mult=2
 xunits1n plate1n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mult=2
 
 * bit 0
-xplate0p plate0p sump sumn vrefp pre_on pre_bar par0_on anti0_on vdd vss mb_cdac_plate units=1 wb=0.42 cb=1.4
-xplate0n plate0n sumn sump vrefn pre_on pre_bar par0_on anti0_on vdd vss mb_cdac_plate units=1 wb=0.42 cb=1.4
+xplate0p plate0p sump sumn vrefp pre_on pre_bar par0_on anti0_on vdd vss mb_cdac_plate units=1 wb=0.42 cb=2
+xplate0n plate0n sumn sump vrefn pre_on pre_bar par0_on anti0_on vdd vss mb_cdac_plate units=1 wb=0.42 cb=2
 xunits0p plate0p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xunits0n plate0n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends

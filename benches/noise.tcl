@@ -87,16 +87,10 @@ vcm cm 0 0.9
 vrefp vrefp 0 1.35
 vrefn vrefn 0 0.45
 iprobe 0 xcore.sump dc 0 ac 1
-<<<<<<< HEAD
 vnode node 0 NODE
 vnoden xcore.sumn 0 dc NODE
 rbias xcore.sump node 1g
-xcore cm cm cm cm cm cm vrefp vrefn low
-=======
-vnoden xcore.sumn 0 dc 0.9
-rbias xcore.sump cm 1g
-xcore cm cm cm cm cm cm vrefp vrefn cm low
->>>>>>> sum
+xcore cm cm cm cm cm cm vrefp vrefn node low
 + LOW
 + READ
 + low low BITS low low low low low low low

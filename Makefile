@@ -5,7 +5,7 @@ SIM := build/signoff/mitral_beam.sim
 export TMPDIR := /tmp
 
 .PHONY: all rtl test test-rtl test-scripts test-benches synth run check signoff pending \
-        review review-r1 review-r2 review-r3 review-r4 clean
+        review review-r1 review-r2 review-r3 review-r4 review-crossed clean
 
 all: rtl
 
@@ -58,6 +58,15 @@ pending:
 
 # the design review's own checks, recorded in doc/review/
 review: review-r1 review-r2 review-r3 review-r4
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSED := slow_hot,fast_cold,fast_hot_low_supply,slow_rc_low,fast_rc_high
+CROSSED_BENCHES := boot_gate_ron track_step sum_reset cdac_step cdac_weights comparator_speed
+review-crossed: $(addprefix review-crossed-,$(CROSSED_BENCHES))
+
+review-crossed-%: rtl layout
+	tclsh scripts/record_review.tcl crossed-$* $* $(CROSSED) --config scripts/crossed_corners.toml \
+	    -j 4 --samples 0
 
 review-r1: rtl
 	tclsh scripts/record_review.tcl r1 boot_gate_ron $(CORNERS)

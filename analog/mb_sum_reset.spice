@@ -8,6 +8,6 @@ xrestorep rst_on rst_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 
 * Each side is set to vcm. Terminal a of both gates is on vcm, so their bootstrap charge
 * comes from the reference pin and not from the floating node.
-xsetp vcm sump rst_on vdd vss mb_boot_gate wn=0.84 wp=0.84 wb=0.42 cb=2 $ size of the former short, enough for the residue that a conversion leaves
-xsetn vcm sumn rst_on vdd vss mb_boot_gate wn=0.84 wp=0.84 wb=0.42 cb=2 $ mirror of xsetp
+xsetp vcm sump rst_on vdd vss mb_boot_gate wn=1.68 wp=1.68 wb=0.42 cb=3 $ the read switch's size: cb=2 left 5 LSB of a 0.2 V start at slow_cold, this leaves 0.005
+xsetn vcm sumn rst_on vdd vss mb_boot_gate wn=1.68 wp=1.68 wb=0.42 cb=3 $ mirror of xsetp
 .ends

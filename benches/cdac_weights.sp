@@ -2,11 +2,13 @@ cdac bit weights, one bit at a time in parallel
 
 vsupply vdd 0 {vdd}
 
-* references, 50 ohm each
+* references and common level, 50 ohm each
 vrefp_source vrefp_source 0 1.35
 rrefp vrefp_source vrefp 50
 vrefn_source vrefn_source 0 0.45
 rrefn vrefn_source vrefn 50
+vcm_source vcm_source 0 0.9
+rcm vcm_source vcm 50
 
 * controls on a 10 ns clock with c9 rise at 1 ns, 100 ps edges
 vrst_source rst_source 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
@@ -31,7 +33,7 @@ rpar0 par0_source par0 50
 vidle idle 0 0
 
 xcdac sump sumn vrefp vrefn pre par6 par5 par4 par3 par2 par1 par0 idle idle idle idle idle idle idle vdd 0 mb_cdac
-xreset sump sumn rst vdd 0 mb_sum_reset
+xreset sump sumn vcm rst vdd 0 mb_sum_reset
 
 * estimated wire load and comparator input
 cwirep sump 0 100f

@@ -5,7 +5,9 @@ mb_comparator input-referred noise estimate
 * from 1 kHz up to 1/(2 T), where T is the time a clocked copy takes from the mid-rise of
 * its tail clock until its integrating nodes have fallen to half the supply.
 
-.param common_mode=0.9
+* the bottom of the summing node's planned common mode at the decisions, 0.75 V to 1.0 V
+* (beamform measures 0.77 to 0.85 V); its rows at 1.0 V set common_mode
+.param common_mode=0.75
 * known input noise for the bench's own tests, off by default
 .param test_noise_gain=0 test_noise_ohm=10k
 

@@ -1,7 +1,10 @@
 mb_comparator input offset from a slow differential ramp
 
-.param common_mode=0.9 test_offset_mv=0
-.param coarse_start_mv=-48 coarse_step_mv=1 coarse_count=97
+* the bottom of the summing node's planned common mode at the decisions, 0.75 V to 1.0 V
+* (beamform measures 0.77 to 0.85 V); its rows at 1.0 V set common_mode
+.param common_mode=0.75 test_offset_mv=0
+* the coarse ramp spans 12 times the drawn comparator's offset sigma each way
+.param coarse_start_mv=-24 coarse_step_mv=1 coarse_count=49
 .param ramp_start_mv={coarse_start_mv} ramp_step_mv={coarse_step_mv} ramp_count={coarse_count}
 .param ramp_end_ns={10*ramp_count+20}
 .param start_mv={ramp_start_mv-1.5*ramp_step_mv} end_mv={ramp_start_mv+ramp_step_mv*(ramp_end_ns-15)/10}
@@ -42,7 +45,7 @@ save v(vdd) v(inp) v(inn) v(outp)
 let pass = 0
 while pass < 2
   if pass = 0
-    let count = 97
+    let count = 49
   else
     let fine_start = $threshold - 2
     alterparam ramp_start_mv = $&fine_start

@@ -1,7 +1,9 @@
 mb_comparator decision time at 1 mV overdrive
 
 .param rise_overdrive_mv=1 fall_overdrive_mv=1
-.param common_mode=0.9
+* the bottom of the summing node's planned common mode at the decisions, 0.75 V to 1.0 V
+* (beamform measures 0.77 to 0.85 V); its rows at 1.0 V set common_mode
+.param common_mode=0.75
 .param rise_half={rise_overdrive_mv*0.5e-3} fall_half={fall_overdrive_mv*0.5e-3}
 
 vsupply vdd 0 {vdd}

@@ -24,8 +24,9 @@ set root [pwd]
 set folder $env(SIGNOFF_DIR)
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 
-# summing-node common mode, from a row's at = {common_mode = ...}, else the element's own
-set common_mode 0.9
+# summing-node common mode, from a row's at = {common_mode = ...}, else the bottom of its
+# planned range at the decisions, as in the comparator's own decks
+set common_mode 0.75
 if {[info exists env(SIGNOFF_COMMON_MODE)]} {
     set common_mode $env(SIGNOFF_COMMON_MODE)
     if {![string is double -strict $common_mode] || $common_mode <= 0.0} {
@@ -70,15 +71,10 @@ if {![regsub -line {^\.param common_mode=\S+$} $body ".param common_mode=$common
 set log [run_deck comparator $body]
 set comparator_volts [expr {[figure_of $log comparator_noise_uv] * 1e-6}]
 
-# summing-node capacitance in three states: all switches open, three cells read, and
-# three cells read with every CDAC bit connected
-proc node_capacitance {name read connect} {
-    global root
-    set low "low low low low low low low low low low low low"
-    set read_lines [expr {$read ? "vdd low low low vdd low low low vdd low low low" : $low}]
-    set bits [expr {$connect ? "vdd vdd vdd vdd vdd vdd vdd" : "low low low low low low low"}]
-    global common_mode
-    set log [run_deck $name [string map [list ROOT $root READ $read_lines BITS $bits LOW $low NODE $common_mode] {
+# summing-node capacitance in three states, in one deck so that the core is expanded once:
+# all switches open, three cells read (cells 0, 4 and 8), and those three cells read with
+# every CDAC bit connected; the read and bit lines follow two sources that alter switches
+set log [run_deck node_capacitance [string map [list ROOT $root NODE $common_mode] {
 .include ROOT/analog/mb_delay_bank.spice
 .include ROOT/analog/mb_core.spice
 vsupply vdd 0 {vdd}
@@ -86,28 +82,40 @@ vlow low 0 0
 vcm cm 0 0.9
 vrefp vrefp 0 1.35
 vrefn vrefn 0 0.45
+vread read 0 0
+vbits bits 0 0
 iprobe 0 xcore.sump dc 0 ac 1
 vnode node 0 NODE
 vnoden xcore.sumn 0 dc NODE
 rbias xcore.sump node 1g
 xcore cm cm cm cm cm cm vrefp vrefn node low
-+ LOW
-+ READ
-+ low low BITS low low low low low low low
++ low low low low low low low low low low low low
++ read low low low read low low low read low low low
++ low low bits bits bits bits bits bits bits low low low low low low low
 + low cmp vdd 0 mb_core
 .control
 set num_threads=1
+op
+* a shell variable, because each analysis starts a plot of its own vectors
+let supply = v(vdd)
+set supply = "$&supply"
 ac lin 1 1e6 1e6
-let node_ff = 1e15 / (2 * pi * 1e6 * abs(v(xcore.sump)))
-print node_ff
+let node_open_ff = 1e15 / (2 * pi * 1e6 * abs(v(xcore.sump)))
+print node_open_ff
+alter vread dc = $supply
+ac lin 1 1e6 1e6
+let node_read_ff = 1e15 / (2 * pi * 1e6 * abs(v(xcore.sump)))
+print node_read_ff
+alter vbits dc = $supply
+ac lin 1 1e6 1e6
+let node_connected_ff = 1e15 / (2 * pi * 1e6 * abs(v(xcore.sump)))
+print node_connected_ff
 .endc
 .end
 }]]
-    return [expr {[figure_of $log node_ff] * 1e-15}]
-}
-set node [node_capacitance node_open 0 0]
-set read [node_capacitance node_read 1 0]
-set total [node_capacitance node_connected 1 1]
+set node [expr {[figure_of $log node_open_ff] * 1e-15}]
+set read [expr {[figure_of $log node_read_ff] * 1e-15}]
+set total [expr {[figure_of $log node_connected_ff] * 1e-15}]
 set hold [expr {($read - $node) / $elements}]
 set plates [expr {$total - $read}]
 if {$hold <= 0.0 || $plates <= 0.0} {

@@ -34,6 +34,8 @@ vrefp refp_src 0 1.35
 vrefn refn_src 0 0.45
 rrefp refp_src vrefp 50
 rrefn refn_src vrefn 50
+vcm_pin cm_src 0 0.9
+rcm cm_src vcm 50
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
@@ -71,7 +73,7 @@ atoanalog [dtrk0 dtrk1 dtrk2 dtrk3 dtrk4 dtrk5 dtrk6 dtrk7 dtrk8 dtrk9 dtrk10 dt
 * core's operating point failed.
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 
-xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn cm clk
+xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn vcm clk
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk10 trk11
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11
 + sum_rst dac_pre par6 par5 par4 par3 par2 par1 par0 anti6 anti5 anti4 anti3 anti2 anti1 anti0

@@ -279,11 +279,14 @@ effective reference by 1.8 % to 2.2 % over the corners, equally for every bit.
 mb_sum_reset
 ------------
 
-mb_sum_reset shorts sump to sumn from c9 rise to c0 rise, which leaves the node at zero
-differential charge. The node has no common-mode reference. The switch is two mb_boot_gate
-instances (wn = wp = 0.84 um, wb = 0.42 um, cb = 2) facing opposite ways, because a boot gate
-returns part of its bootstrap charge to terminal a only. rst enters through its own inverter and
-a restoring stage.
+mb_sum_reset sets each side of the summing node to vcm from c9 rise to c0 rise, which
+leaves the node at zero differential charge and at a common level of 0.9 V. Each side has
+its own mb_boot_gate with terminal a on vcm (wn = wp = 1.68 um, wb = 0.42 um, cb = 3, the read
+switch's size), so that the bootstrap charge comes from the vcm pin and not from the
+floating node. At 0.84 um with cb = 2 the gates left 5.3 LSB of a 0.2 V difference at
+slow_cold, and the CDAC benches' par and anti steps then differed by up to 9.5 LSB (design
+failure note "The reset to vcm leaves part of a large difference"). rst enters through its
+own inverter and a restoring stage.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -292,6 +295,8 @@ a restoring stage.
      - Description
    * - sump, sumn
      - summing node
+   * - vcm
+     - common level, 0.9 V, supplied with the references
    * - rst
      - reset, asserted from c9 rise to c0 rise
    * - vdd, vss
@@ -373,8 +378,9 @@ reltol 1e-5, because at 1e-4 an edge moved by 0.3 ns alone moved a residue by up
 Results
 -------
 
-Schematic figures, each from ``signoff sim signoff/mitral_beam.toml BENCH --corner CORNER``
-(with ``--samples 0`` at slow_cold and fast_hot), on the CDAC as described above.
+Schematic figures, each from ``signoff sim signoff/mitral_beam.toml BENCH --corner
+typical,slow_cold,fast_hot --samples 0``, on the CDAC as described above, with the
+summing-node reset to vcm at the read switch's size (junction figures from the run before it).
 
 .. list-table::
    :header-rows: 1
@@ -384,45 +390,45 @@ Schematic figures, each from ``signoff sim signoff/mitral_beam.toml BENCH --corn
      - slow_cold
      - fast_hot
    * - step_par_lsb
-     - 104.34
-     - 97.777
+     - 104.32
+     - 97.779
      - 111.72
    * - step_anti_lsb
-     - -104.34
-     - -97.794
+     - -104.32
+     - -97.784
      - -111.72
    * - step_mismatch_lsb
-     - -0.0006
-     - -0.0174
-     - -0.0017
+     - -0.0009
+     - -0.0048
+     - -0.0018
    * - settling_par_lsb
-     - 0.0001
-     - 0.0028
-     - 0.0036
+     - 0.0010
+     - 0.0046
+     - 0.0027
    * - bit0_lsb
-     - 1.655
-     - 1.530
-     - 1.783
+     - 1.652
+     - 1.533
+     - 1.789
    * - weight_error_lsb
-     - 0.163
-     - 0.041
-     - 0.396
+     - 0.125
+     - 0.027
+     - 0.477
    * - msb_margin_lsb
-     - 1.308
-     - 1.486
-     - 0.961
+     - 1.381
+     - 1.501
+     - 0.799
    * - glitch_move_lsb
-     - 0.0052
-     - 0.0024
-     - 0.0050
+     - 0.0029
+     - 0.0010
+     - 0.0022
    * - settling_lsb (cdac_glitch)
-     - 0.0009
-     - 0.0228
-     - 0.0097
+     - 0.0019
+     - 0.0319
+     - 0.0171
    * - residue_positive_lsb
-     - 0.0013
-     - 0.0366
-     - 0.0036
+     - 0.0020
+     - 0.0050
+     - 0.0045
    * - junction_p_ff
      - 1.665
      - 1.806
@@ -452,9 +458,10 @@ its enable reached the gates (see Mismatch).
 Mismatch
 ~~~~~~~~
 
-``signoff sim signoff/mitral_beam.toml cdac_step --corner typical`` and the same for
-cdac_weights run the eight fixed-seed mismatch samples of the two mismatch rows. Both rows
-are missed.
+``signoff sim signoff/mitral_beam.toml cdac_step cdac_weights --corner typical`` runs the
+eight fixed-seed mismatch samples of the two mismatch rows. With the summing-node reset to
+vcm at the read switch's size, the MSB margin row is met in every sample and the step row is
+missed. The figures before that reset are in the last two columns.
 
 .. list-table:: Mismatch samples, typical (schematic, LSB)
    :header-rows: 1
@@ -462,31 +469,51 @@ are missed.
    * - Sample
      - step_mismatch_lsb
      - msb_margin_lsb
+     - step, before
+     - margin, before
    * - 1
+     - 0.057
+     - 1.460
      - 0.058
      - 1.619
    * - 2
+     - 0.105
+     - 0.832
      - 0.108
      - -0.132
    * - 3
+     - 0.360
+     - 1.135
      - 0.307
      - 1.403
    * - 4
+     - -0.063
+     - 1.306
      - 0.007
      - 1.626
    * - 5
+     - 0.250
+     - 1.389
      - 0.526
      - 2.439
    * - 6
+     - -0.290
+     - 1.271
      - -0.278
      - 1.519
    * - 7
+     - 0.818
+     - 2.009
      - 0.835
      - 1.375
    * - 8
+     - -0.637
+     - 1.006
      - -0.638
      - 0.475
    * - sigma
+     - 0.435
+     - 0.352
      - 0.457
      - 0.784
 
@@ -579,9 +606,12 @@ settled 1.2 ns after its enable reached the gates with cb = 2 um, and with a tim
 of about 1.4 ns with cb = 1.4 um. The bootstrap sizes are therefore unchanged, and the last
 attempt is worth repeating once the node has a defined common level near 0.9 V.
 
-The step difference of bit 6 stays at about 0.46 LSB sigma whatever mb_cdac does, because its
-source is the fixed minimum devices inside mb_boot_gate. Both rows stay unmet and are listed
-in signoff/pending.
+The step difference of bit 6 stays at about 0.44 LSB sigma whatever mb_cdac does, because its
+source is the fixed minimum devices inside mb_boot_gate. That row stays unmet and is listed
+in signoff/pending. The MSB margin row was met once the reset set the node to vcm: sample
+2's -0.13 LSB became 0.83 LSB with the CDAC unchanged. The former reset shorted the two sides
+and left the node's common level to the charge that the switches took, so the weights were
+measured at another level; which part of the change moved the margin was not separated.
 
 Whole-core range testbench
 --------------------------

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by reading and arithmetic. A second reading of the plan against the
-specification added cases C1 and C2. The table keeps each failing case, its severity,
-what was done, and the test or run in this project that covers it. Results of the
-review's own make targets are in doc/review/.
+specification added cases C1 and C2, and a review of the first circuit added R10 to R15.
+The table keeps each failing case, its severity, what was done, and the test or run in
+this project that covers it. Results of the review's own make targets are in doc/review/.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +45,10 @@ review's own make targets are in doc/review/.
      - serious
      - Budget from an arithmetic model; tracking time constant 0.45 ns and offset sigma
        2 mV as targets.
-     - beamform at every corner; ``make review-r4``: beamform at typical over five
-       mismatch samples, last recorded at 1.07 to 2.19 LSB, so the row is missed under
-       mismatch (cell-to-cell injection, doc/failures/cell-gain-mismatch.rst; open in
-       signoff/pending). The model's offset sweep is not built yet.
+     - beamform at every corner; ``make review-r4`` and the locked row
+       beamformed_conversion_mismatch: beamform at typical over five mismatch samples,
+       1.07 to 2.19 LSB on the first circuit and met since R11's fixes (figures in the
+       README). The model's offset sweep is not built yet.
    * - R5
      - Three masked conversions after reset are one too few for delay 3.
      - serious
@@ -98,3 +98,154 @@ review's own make targets are in doc/review/.
        minimum dummy devices of the same kinds.
      - cdac_weights at every corner (weight_error_lsb, msb_margin_lsb); range at every
        corner (code_step_mv); track_step for the cost in tracking time.
+   * - R10
+     - A CDAC enable, formed after two registers that switch on one edge, can pulse the
+       wrong way for 40 to 90 ps, and a 100 ps pulse on bit 2 moved the residue by 1.6 LSB.
+     - serious
+     - Every CDAC control input passes mb_cdac_filter, the input ANDed with a copy delayed
+       by 0.45 to 1.1 ns over the corners, so a pulse shorter than that never reaches a boot
+       gate and a release passes at once.
+     - cdac_glitch at every corner: a 0.1, 0.2 and 0.3 ns pulse on the wrong enable of bits
+       0 to 3 and 6 before the right one; rows cdac_glitch_move (at most 0.05 LSB: 0.0029,
+       0.0010 and 0.0022 LSB at typical, slow_cold and fast_hot) and cdac_settling (at most
+       0.1 LSB: 0.0019, 0.032 and 0.017). The gate-level check of the routed logic's enables
+       waits for the flow (signoff/pending, flow).
+   * - R11
+     - Under mismatch the main row failed (1.07 to 2.19 LSB over five samples) from a
+       pattern of cell offsets repeating every four conversions; the read and CDAC switches'
+       bootstrap circuits drew charge from the floating node, and nothing set the node's
+       common level.
+     - serious
+     - Measured first: cell_charge (one cell a node, -0.3, 0 and +0.3 V) and
+       cell_sensitivity (devices ranked by offset per mV times their threshold sigma). Then
+       the discharge device xdis 1.5 x 0.5 um, the read switches sized for their settling
+       (1.68 um, cb = 3, xin 1 um long), a vcm pin with the reset setting each side to it
+       through gates at the read switch's size, and each MIM array as one instance.
+     - The locked row beamformed_conversion_mismatch (five samples at typical; figures in
+       the README); rows cell_offset (0.55 element LSB sigma against 0.5, open in
+       signoff/pending; first circuit 1.41) and cell_gain_spread (0.08 %); beamform prints
+       pattern_lsb, the spread of the errors grouped by conversion mod 4; cdac_step and
+       cdac_weights over eight samples (rows cdac_step_balance_mismatch, open, and
+       cdac_msb_margin_mismatch, met).
+   * - R12
+     - code_step was 1440 / N for a whole count N, so one code moved it by 0.42 % and could
+       cross the 6.0625 mV limit at slow_cold.
+     - minor
+     - benches/range_codes.tcl fits the input level against code plus the last residue
+       over conversions 6 to 9, which places each input between its transition levels.
+     - Row code_step at every corner; tests/range_codes.test: an ideal converter, the
+       recorded run, and a full scale moved by 0.2 % each way, which moves the figure by
+       0.2 % to within 0.01 %.
+   * - R13
+     - The plan's CPU estimate was four times short: beamform took 16 to 19 minutes a run,
+       and CI with the mismatch samples would pass 40 minutes on eight cores.
+     - minor
+     - Each MIM array is one instance (m = N with mult = N, the kit's own mismatch scaling;
+       the kit's MIM has no mf). The agreement row is judged on beamform's own run. The
+       noise bench expands the core once for its three capacitance readings.
+     - Not met: beamform takes about 30 minutes at typical on one thread (see the README and
+       signoff/pending, review:r13:beamform_time, with the attempts), and CI's time is in the
+       README.
+   * - R14
+     - The core's operating point failed with every input at its common mode, because the
+       logic's bridges drove unknown outputs at half the supply.
+     - minor
+     - Every dac_bridge drives an unknown level low (out_undef = 0), and beamform's inputs
+       can start quiet (parameter quiet).
+     - Row quiet_start: range starts every element at its common mode for conversions 0
+       to 3, and conversions 1 to 3 lie within 1 code of 128 at every corner (at most 2).
+   * - R15
+     - The comparator was judged at 0.9 V, but the node sat at 0.57 to 0.75 V at the
+       decisions, where the comparator slows to 4.8 ns at 0.65 V at slow_cold.
+     - serious
+     - The reset sets the node's common level to vcm (R11); beamform prints the node's
+       common mode at the decisions (cm_min_v, cm_max_v) at every corner.
+     - comparator_speed, comparator_offset and noise run at 0.75 V, below the lowest
+       common mode that beamform prints, and their project rows at 1.0 V, above the highest
+       (comparator_speed_common_mode, comparator_offset_common_mode, noise_common_mode),
+       all on the extracted comparator.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once, outside CI, at the crossings of the specification's
+ranges (`make review-crossed`, scripts/crossed_corners.toml, records in doc/review/crossed-*.txt;
+schematic blocks, extracted comparator): ss at 85 C and 1.62 V with R and C high
+(slow_hot), ff at -20 C and 1.98 V with R and C low (fast_cold), ff at 85 C and 1.62 V with R
+and C low (fast_hot_low_supply), and ss and ff against the opposite R and C corner
+(slow_rc_low: ss, 1.62 V, -20 C, R and C low; fast_rc_high: ff, 1.98 V, 85 C, R and C high).
+The locked corners are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure (row, limit)
+     - slow_hot
+     - fast_cold
+     - fast_hot_low_supply
+     - slow_rc_low
+     - fast_rc_high
+     - Verdict
+   * - boot_gate_ron: ron_max_ohm
+     - 398.3
+     - 174.2
+     - 322.5
+     - 360.3
+     - 229.0
+     - no row
+   * - boot_gate_ron: vgc_over_vdd (boot_gate_stress, at most 1)
+     - 1.159
+     - 1.142
+     - 1.157
+     - 1.176
+     - 1.130
+     - missed, as at the locked corners; open in signoff/pending
+   * - track_step: track_tau_ns (target 0.45 ns)
+     - 0.651
+     - 0.401
+     - 0.437
+     - 0.467
+     - 0.572
+     - target only, open as at slow_cold
+   * - sum_reset: residue_positive_lsb (reset_residue, within 0.1)
+     - 0.018
+     - 0.004
+     - 0.003
+     - 0.018
+     - 0.002
+     - met
+   * - cdac_step: step_mismatch_lsb (cdac_step_balance, within 0.1)
+     - -0.014
+     - -0.002
+     - -0.001
+     - -0.044
+     - -0.001
+     - met
+   * - cdac_weights: msb_margin_lsb (cdac_msb_margin, at least 0)
+     - 1.247
+     - 1.498
+     - 0.663
+     - 1.871
+     - 1.109
+     - met
+   * - comparator_speed at 0.75 V, ns (comparator_speed, at most 3)
+     - 2.29
+     - 1.51
+     - 1.57
+     - 2.78
+     - 1.35
+     - met
+   * - comparator_speed at 1.0 V, ns (comparator_speed_common_mode, at most 3)
+     - 1.66
+     - 0.85
+     - 1.19
+     - 1.63
+     - 0.91
+     - met
+
+Nothing stopped working at the crossings. The boot gates' stress is over vdd there as at
+every locked corner, and the tracking time constant misses its plan target at slow_hot,
+slow_rc_low and fast_rc_high as it does at slow_cold; both were open already. range was also run at the two
+RC crossings, where the capacitor and junction corners oppose: see below.
+

@@ -38,7 +38,10 @@ vss     supply     ground
 ======  =========  ====================================================================
 
 The summing node's common mode at the decisions is planned to lie between 0.75 V and
-1.0 V. The comparator is characterised at both ends and at 0.9 V.
+1.0 V; beamform measures it at every corner (cm_min_v, cm_max_v). The comparator's decks
+run at 0.75 V by default, so the specification's rows sit at the bottom of that range, and
+the project's rows at 1.0 V hold the top. The comparison below was made while the default
+was 0.9 V, and gives all three levels.
 
 Devices
 -------
@@ -203,7 +206,8 @@ comparator_speed --corner slow_cold --at common_mode=0.65,0.7,0.75,0.8,0.9,1.0``
 same layout. At 0.65 V the extracted comparator makes no decision within the bench's half
 cycle, and at 0.75 V it meets the 3 ns limit with 0.22 ns to spare. The project rows
 comparator_speed_common_mode, comparator_offset_common_mode and noise_common_mode hold
-the three figures to the specification's limits at 0.75 V and 1.0 V.
+the three figures to the specification's limits at 1.0 V, and the specification's rows
+comparator_speed, comparator_offset and noise hold them at the decks' 0.75 V.
 
 In the whole chain the extracted comparator gives a worst error after the fit of
 0.455 LSB at slow_cold, 1.028 LSB at typical and 1.320 LSB at fast_hot, with no
@@ -243,8 +247,11 @@ estimate gives 0.99 mV, so the estimate is on the safe side. This check is not p
 the benches.
 
 The noise command bench (benches/noise.tcl) takes the common mode of a row's ``at`` list
-(SIGNOFF_COMMON_MODE, 0.9 V when a row gives none) to its comparator deck and to the bias
-of the summing node in its capacitance decks, and prints it as common_mode_v.
+(SIGNOFF_COMMON_MODE, 0.75 V when a row gives none) to its comparator deck and to the bias
+of the summing node in its capacitance deck, and prints it as common_mode_v. The
+capacitance deck expands the core once and reads the node three times, with every switch
+open, with three cells read and with every CDAC bit connected, altering two sources between
+the analyses; the three decks it replaced took 150 s a run against 60 s at typical.
 
 Tests
 -----
@@ -278,8 +285,8 @@ comparator_input_finger     the right inp finger of row 1 wired to the    lvs of
                             inn gate strap in the layout script
 comparator_tail_size        tail device at a reset switch's size (0.5 um  spec:comparator_speed, 3.076 ns at slow_cold
                             for 2 um), schematic and layout script
-comparator_tail_length      tail device at the input pair's length        spec:comparator_speed_common_mode, 3.67 ns
-                            (0.5 um for 0.15 um), schematic and layout    at slow_cold and 0.75 V
+comparator_tail_length      tail device at the input pair's length        spec:comparator_speed, 3.67 ns at slow_cold
+                            (0.5 um for 0.15 um), schematic and layout    and the decks' 0.75 V
                             script
 ==========================  ============================================  ============================================
 
@@ -288,8 +295,9 @@ trial entry of that configuration, whose comparator_speed row is the same as the
 signoff/mitral_beam.toml. The third was planted by hand in a copy (``patch -p1``,
 ``make layout``, then ``signoff sim signoff/mitral_beam.toml comparator_speed --corner
 slow_cold --at common_mode=0.75,0.9,1.0``), which gave 3.67 ns at 0.75 V, 2.25 ns at
-0.9 V and 2.02 ns at 1.0 V. The entries in signoff/mitral_beam.toml have not been run by
-signoff's fault check there. The tail-size slip was planted in the schematic alone until
+0.9 V and 2.02 ns at 1.0 V. Since the decks run at 0.75 V, both circuit faults aim at the
+specification's comparator_speed row in signoff/mitral_beam.toml, whose fault check in CI
+runs them. The tail-size slip was planted in the schematic alone until
 the comparator was drawn, where it gave 2.05 ns and was not caught.
 
 Not yet done

@@ -152,17 +152,17 @@ vgc_over_vdd           1.153     1.176     1.130
 stress_max_v           2.870     2.755     2.971
 track_tau_ns           0.509     0.624     0.417     0.514, 0.628, 0.421
 track_tau_bare_ns      0.345     0.441     0.270     0.350, 0.446, 0.275
-residue_positive_lsb   0.953     5.275     0.035
-residue_negative_lsb   -0.953    -5.275    -0.035
-reset_cm_v             0.894     0.860     0.899
+residue_positive_lsb   0.002     0.005     0.005     0.953, 5.275, 0.035 (0.84 um gates)
+residue_negative_lsb   -0.002    -0.005    -0.005    -0.953, -5.275, -0.035 (0.84 um gates)
+reset_cm_v             0.898     0.899     0.898     0.894, 0.860, 0.899 (0.84 um gates)
 ====================== ========= ========= ========= ===================================
 
-The first circuit's figures are from the earlier version of this description. The reset
-to vcm leaves a part of a 0.2 V difference that grows at slow_cold, where the two
-0.84 um gates each drive a side on their own instead of sharing the charge between the
-sides. In the core the node enters the reset with only the last residue of a conversion,
-and beamform at slow_cold converts within 0.52 LSB, but the reset gates need to be wider
-(design failure note "The reset to vcm leaves part of a large difference"). The pedestal and gain error of track_hold_read were not rerun.
+The first circuit's figures are from the earlier version of this description. With its
+two gates at 0.84 um and cb = 2, the reset to vcm left 0.95, 5.3 and 0.04 LSB of a 0.2 V
+difference at typical, slow_cold and fast_hot; at the read switch's size (1.68 um, cb = 3)
+it leaves 0.002, 0.005 and 0.005 LSB, and at most 0.018 LSB at the crossed corners
+(design failure note "The reset to vcm leaves part of a large difference"; row
+reset_residue). The pedestal and gain error of track_hold_read were not rerun.
 
 Cell offset under mismatch
 --------------------------
@@ -206,11 +206,16 @@ recorded attempts that led to the present circuit, and for it.
      - 0.67
      - 0.31
      - 0.36 %
-   * - present: as the line above, read switch wn = wp = 1.68 um, cb = 3
+   * - as the line above, read switch wn = wp = 1.68 um, cb = 3
      - 32
      - 0.57
      - 0.30
      - 0.14 %
+   * - present: as the line above, reset gates to vcm at the read switch's size
+     - 32
+     - 0.53
+     - 0.30
+     - 0.06 %
 
 Runs that were stopped before eight samples give fewer cells. Two further circuits, with
 the timing devices of every boot gate at 0.84 x 0.3 um or longer and with MIM capacitors
@@ -218,8 +223,10 @@ on pgate, hold and the discharge node, gave 1.87 (8 cells) and 2.24 element LSB 
 because the longer overlap of xin and xhold took more charge from the node. The row
 cell_offset asks for 0.5 element LSB, the plan's figure for a cell offset with which five
 samples of the main row stay within 1.5 LSB. On the first cell alone, as the row counts it,
-the present circuit gives 0.60 (`signoff sim signoff/mitral_beam.toml cell_charge --corner
-typical --samples 8`), so the row is still open.
+the present circuit gives 0.55 (`signoff sim signoff/mitral_beam.toml cell_charge --corner
+typical --samples 8`; 0.60 before the reset gates were widened), so the row is still open.
+The main row itself holds under mismatch: beamformed_conversion_mismatch is met over its five
+samples (see the README).
 
 cell_sensitivity on the first circuit ranked the devices of the positive track switch
 as follows (typical, schematic; the run reached the time limit of 30 minutes after the track

@@ -49,7 +49,10 @@ proc must_fail {name result} {
 }
 
 # decision time: one polarity near threshold and the other far from it, in both orders;
-# while one polarity is the slower, the other one's overdrive must not move the figure
+# while one polarity is the slower, the other one's overdrive must not move the figure. At
+# the decks' 0.75 V the previous cycle's 100 or 200 mV moves the next decision by about
+# 5 ps through the comparator's own memory, while the polarities differ by about 0.5 ns
+# (1.30 ns at 100 mV against 1.77 ns at 0.05 mV, typical), so 10 ps tells a wrong polarity
 proc decision {rise fall} {
     figure [simulate comparator_speed --at rise_overdrive_mv=$rise --at fall_overdrive_mv=$fall] decision_ns
 }
@@ -64,10 +67,10 @@ puts "decision_ns: 100/100 mV $fast, 0.05/100 $rise_slow, 0.05/200 $rise_slow_ag
 
 check "speed: a 0.05 mV rise is slower than 100 mV" [expr {$rise_slow > $fast + 0.05}] "$rise_slow against $fast"
 check "speed: the fall overdrive leaves a slow rise alone" \
-    [expr {abs($rise_slow - $rise_slow_again) < 0.002}] "$rise_slow against $rise_slow_again"
+    [expr {abs($rise_slow - $rise_slow_again) < 0.01}] "$rise_slow against $rise_slow_again"
 check "speed: a 1 mV fall is slower than 100 mV" [expr {$fall_slow > $fast + 0.05}] "$fall_slow against $fast"
 check "speed: the rise overdrive leaves a slow fall alone" \
-    [expr {abs($fall_slow - $fall_slow_again) < 0.002}] "$fall_slow against $fall_slow_again"
+    [expr {abs($fall_slow - $fall_slow_again) < 0.01}] "$fall_slow against $fall_slow_again"
 check "speed: the two orders give unequal values" [expr {abs($rise_slow - $fall_slow) > 0.02}] \
     "$rise_slow and $fall_slow"
 check "speed: 1 mV both ways within the evaluation half cycle" [expr {$both > $fast + 0.05 && $both < 3.0}] "$both ns"
@@ -78,13 +81,13 @@ must_fail "speed: fails when outp does not fall" [simulate comparator_speed --at
 # exactly its value, because the bench reads the input before that source
 set nominal [figure [simulate comparator_offset --samples 0] offset_mv]
 check "offset: nominal threshold near zero" [expr {abs($nominal) < 0.1}] "$nominal mV"
-foreach shift {5 -23.45} {
+foreach shift {5 -19.45} {
     set shifted [figure [simulate comparator_offset --samples 0 --at test_offset_mv=$shift] offset_mv]
     set expected [expr {$nominal + $shift}]
     check "offset: $shift mV source gives $expected mV" [expr {abs($shifted - $expected) < 0.12}] "$shifted mV"
 }
-must_fail "offset: fails above the ramp" [simulate comparator_offset --samples 0 --at test_offset_mv=60]
-must_fail "offset: fails below the ramp" [simulate comparator_offset --samples 0 --at test_offset_mv=-60]
+must_fail "offset: fails above the ramp" [simulate comparator_offset --samples 0 --at test_offset_mv=40]
+must_fail "offset: fails below the ramp" [simulate comparator_offset --samples 0 --at test_offset_mv=-40]
 
 # noise: a resistor's open-circuit noise copied into the input adds 4 k T R over the
 # bandwidth 1/(2 T), in power
@@ -104,15 +107,16 @@ foreach ohm {10000 40000} {
 must_fail "noise: fails when the integrating nodes never fall" [simulate comparator_noise --at common_mode=0]
 
 # noise estimate: a row's common mode reaches the comparator deck inside the command bench,
-# whose comparator figure then equals the deck's own at that level and differs from 0.9 V
+# whose comparator figure then equals the deck's own at that level and differs from the
+# decks' default of 0.75 V
 set alone_08 [figure [simulate comparator_noise --at temp=85 --at common_mode=0.8] comparator_noise_uv]
-set alone_09 [figure [simulate comparator_noise --at temp=85] comparator_noise_uv]
+set alone_default [figure [simulate comparator_noise --at temp=85] comparator_noise_uv]
 set budget_08 [figure [simulate noise --at temp=85 --at common_mode=0.8] comparator_noise_uv]
-puts "comparator_noise_uv at 85 C: deck 0.8 V $alone_08, deck 0.9 V $alone_09, noise bench 0.8 V $budget_08"
+puts "comparator_noise_uv at 85 C: deck 0.8 V $alone_08, deck 0.75 V $alone_default, noise bench 0.8 V $budget_08"
 check "noise estimate: 0.8 V reaches the comparator deck" [expr {abs($budget_08 - $alone_08) < 0.06}] \
     "$budget_08 uV against $alone_08 uV"
-check "noise estimate: 0.8 V and 0.9 V differ" [expr {abs($alone_08 - $alone_09) > 1.0}] \
-    "$alone_08 uV and $alone_09 uV"
+check "noise estimate: 0.8 V and 0.75 V differ" [expr {abs($alone_08 - $alone_default) > 1.0}] \
+    "$alone_08 uV and $alone_default uV"
 must_fail "noise estimate: fails when the comparator does not evaluate at 0.3 V" \
     [simulate noise --at temp=85 --at common_mode=0.3]
 must_fail "noise estimate: fails on a common mode that is not a number" \

@@ -246,6 +246,12 @@ The locked corners are unchanged.
 
 Nothing stopped working at the crossings. The boot gates' stress is over vdd there as at
 every locked corner, and the tracking time constant misses its plan target at slow_hot,
-slow_rc_low and fast_rc_high as it does at slow_cold; both were open already. range was also run at the two
-RC crossings, where the capacitor and junction corners oppose: see below.
+slow_rc_low and fast_rc_high as it does at slow_cold; both were open already.
 
+The code step rests on the hold capacitor's junctions tracking the CDAC unit's, so range,
+the whole core with its logic, was also run at the two RC crossings, where the MIM and the
+devices' junctions move apart (`signoff sim scripts/crossed_corners.toml range --corner
+slow_rc_low,fast_rc_high --samples 0`, schematic blocks, extracted comparator): code_step
+6.170 mV at slow_rc_low and 6.164 mV at fast_rc_high (limit 6.0625 to 6.4375 mV), codes 255
+and 0 reached at full scale, no code pinned at 90 %, and the quiet start within 1 code of 128
+at both, so all four range rows are met there. beamform was not run at the crossings.

@@ -96,7 +96,7 @@ xcore cm cm cm cm cm cm vrefp vrefn node low
 .control
 set num_threads=1
 op
-* a shell variable, because each analysis starts a plot of its own vectors
+* a control variable, because each analysis starts a plot of its own vectors
 let supply = v(vdd)
 set supply = "$&supply"
 ac lin 1 1e6 1e6

@@ -6,6 +6,9 @@ concrete cases by reading and arithmetic. A second reading of the plan against t
 specification added cases C1 and C2, and a review of the first circuit added R10 to R15.
 The table keeps each failing case, its severity, what was done, and the test or run in
 this project that covers it. Results of the review's own make targets are in doc/review/.
+The figures in rows R10 to R15 are from the CI run of this design (`.ci/run`, `signoff run
+signoff/mitral_beam.toml`), on the schematic blocks with the extracted comparator, unless
+the row names another run.
 
 .. list-table::
    :header-rows: 1

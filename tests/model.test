@@ -141,8 +141,8 @@ test rms-missing {a missing transistor file fails} -body {
 # Characterisation arithmetic on figures made from known parameters with the model's own
 # equations: tau 0.5 ns, hold gain 1.01, lag -0.3 ns, pedestal 1 mV at the hold node,
 # attenuation 0.22, read offset 0.2 mV, and bits 2 % off binary in alternating directions,
-# with anti weights from 1.5 % under to 1.5 % over the par weights. The node reads 1 % high
-# at the first decision.
+# with anti weights from 1.5 % under to 1.5 % over the par weights, and loads of 0.7 x 2^i / 127
+# plus 0.01 for each bit. The node reads 1 % high at the first decision.
 namespace eval known {
     variable tau 0.5e-9
     variable gain 1.01
@@ -156,7 +156,7 @@ namespace eval known {
     foreach bit {0 1 2 3 4 5 6} {
         dict set weights $bit [expr {0.01875 * (1 << $bit) * (1 + ($bit % 2 ? 0.02 : -0.02))}]
         dict set anti_weights $bit [expr {[dict get $weights $bit] * (1 + 0.005 * ($bit - 3))}]
-        dict set loads $bit [expr {0.7 * (1 << $bit) / 127.0}]
+        dict set loads $bit [expr {0.7 * (1 << $bit) / 127.0 + 0.01}]
     }
 }
 
@@ -171,7 +171,7 @@ proc known::figures {} {
     variable anti_weights
     variable loads
     set figures [dict create]
-    foreach run {a b} {
+    foreach run $model_characterise::runs {
         set sample [model_characterise::nominal_sample $run]
         dict set figures sample_$run $sample
         set charge 0.0
@@ -211,7 +211,7 @@ proc known::value {parameters name} {
 }
 
 test core-known {the characterisation recovers known parameters} -body {
-    set parameters [model_characterise::core_parameters [known::figures] $known::loads]
+    set parameters [model_characterise::core_parameters [known::figures]]
     set checks {}
     lappend checks [near [known::value $parameters track_tau_s] 0.5e-9 1e-15]
     lappend checks [near [known::value $parameters aperture_delay_s] 0.2e-9 1e-15]
@@ -229,29 +229,43 @@ test core-known {the characterisation recovers known parameters} -body {
 } -result 1
 
 test core-missing {a figure the deck did not print fails} -body {
-    model_characterise::core_parameters [dict remove [known::figures] node_b_3] $known::loads
+    model_characterise::core_parameters [dict remove [known::figures] node_b_3]
 } -returnCodes error -match glob -result "*did not print node_b_3*"
 
 test core-garbled {a figure that is not a number fails} -body {
-    model_characterise::core_parameters [dict replace [known::figures] hold_a_1 nan] $known::loads
+    model_characterise::core_parameters [dict replace [known::figures] hold_a_1 nan]
 } -returnCodes error -match glob -result "*printed 'nan' for hold_a_1*"
 
 test core-first-scale {a first decision far from the idle one fails} -body {
-    model_characterise::core_parameters [dict replace [known::figures] node_a_idle 0.0] $known::loads
+    model_characterise::core_parameters [dict replace [known::figures] node_a_idle 0.0]
 } -returnCodes error -match glob -result "*between a's first two decisions*"
 
 test core-no-step {a tracking step that did not move the cell fails} -body {
-    model_characterise::core_parameters [dict replace [known::figures] after_b -0.5] $known::loads
+    model_characterise::core_parameters [dict replace [known::figures] after_b -0.5]
 } -returnCodes error -match glob -result "*step in conversion b*"
 
-# loads: 700 fF of plates on 1000 fF share out as 0.7 x 2^i / 127
-test plate-loads {each bit's load follows its unit count} -body {
-    set loads [model_characterise::plate_loads 1000e-15 1700e-15]
-    list [near [dict get $loads 6] [expr {0.7 * 64 / 127}] 1e-12] [near [dict get $loads 0] [expr {0.7 / 127}] 1e-12]
-} -result {1 1}
+# loads: a and c after bit 6 differ by 0.8 of their difference before it, so bit 6 loads 0.25
+test bit-loads-known {a load comes from the ratio of a's and c's nodes} -body {
+    set figures [dict create node_a_idle 0.5 node_c_idle 0.3]
+    foreach step {1 2 3 4 5 6 7} {
+        dict set figures node_a_$step [expr {0.2 / (1.25 + 0.1 * ($step - 1))}]
+        dict set figures node_c_$step 0.0
+    }
+    set loads [model_characterise::bit_loads $figures]
+    list [near [dict get $loads 6] 0.25 1e-12] [near [dict get $loads 5] 0.1 1e-12] [near [dict get $loads 0] 0.1 1e-12]
+} -result {1 1 1}
 
-test plate-loads-shrink {a node that does not grow as the bits connect fails} -body {
-    model_characterise::plate_loads 1000e-15 900e-15
-} -returnCodes error -match glob -result "*does not grow*"
+test bit-loads-same-charge {conversions a and c with the same charge fail} -body {
+    model_characterise::bit_loads [dict replace [known::figures] node_c_idle [dict get [known::figures] node_a_idle]]
+} -returnCodes error -match glob -result "*a and c hold nearly the same charge*"
+
+test bit-loads-shrink {a node whose capacitance falls as a bit connects fails} -body {
+    set figures [known::figures]
+    model_characterise::bit_loads [dict replace $figures node_a_4 [dict get $figures node_a_3] node_c_4 [dict get $figures node_c_3]]
+} -returnCodes error -match glob -result "*does not grow as bit 3 connects*"
+
+test bit-loads-missing {a missing node of conversion c fails} -body {
+    model_characterise::bit_loads [dict remove [known::figures] node_c_5]
+} -returnCodes error -match glob -result "*did not print node_c_5*"
 
 cleanupTests

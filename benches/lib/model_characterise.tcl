@@ -11,23 +11,28 @@ namespace eval model_characterise {
     variable noise_temperature 85
     variable edge 0.1e-9
 
-    # Two conversions, a and b, each with one cell of every element and mirrored inputs.
-    # Element 2's cell tracks early, so that its step at 7.5 ns gives the time constant.
-    variable cells {a {0 4 8} b {1 5 9}}
-    variable start {a 0 b 110e-9}
+    # Three conversions, a, b and c, each with one cell of every element; a and b have
+    # mirrored inputs. Element 2's cell tracks early, so that its step at 7.5 ns gives the
+    # time constant.
+    variable runs {a b c}
+    variable cells {a {0 4 8} b {1 5 9} c {2 6 10}}
+    variable start {a 0 b 110e-9 c 220e-9}
     variable step_time 7.5e-9
     variable slope 2e7
-    variable level {a {0.72 0.72 0.72} b {-0.72 -0.72 -0.72}}
-    variable ramp {a {1 -1 0} b {-1 1 0}}
+    variable level {a {0.72 0.72 0.72} b {-0.72 -0.72 -0.72} c {0.4 0.4 0.4}}
+    variable ramp {a {1 -1 0} b {-1 1 0} c {1 -1 0}}
 
-    # Each conversion connects its bits along its own successive approximation, bit 6 first
-    # (+1 par, -1 anti), so that every bit is weighed with the node near zero as in use.
-    variable pattern {a {-1 -1 -1 -1 1 1 -1} b {1 1 1 1 -1 -1 1}}
+    # Each of a and b connects its bits along its own successive approximation, bit 6 first
+    # (+1 par, -1 anti). Conversion c repeats a's connections on a smaller charge, so that the
+    # two differ only by the charge of their cells, and the node's capacitance after each bit
+    # is the ratio of their differences. Taken from the ac deck instead, bit 6's weight came
+    # out 3 LSB light at slow_cold.
+    variable pattern {a {-1 -1 -1 -1 1 1 -1} b {1 1 1 1 -1 -1 1} c {-1 -1 -1 -1 1 1 -1}}
 
     # Each conversion waits one cycle before its first bit, and so ends a cycle late. The
     # comparator's input capacitance before its first evaluation differs from that before
     # the later ones, and the wait shows by how much.
-    variable idle {a 1 b 1}
+    variable idle {a 1 b 1 c 1}
 
     # the model's parameters, in the order of its file
     variable order {
@@ -70,6 +75,7 @@ proc model_characterise::nominal_sample {run} {
 
 # element input, differential, as piecewise-linear points {time volts ...}
 proc model_characterise::input_points {element} {
+    variable runs
     variable start
     variable level
     variable ramp
@@ -77,7 +83,7 @@ proc model_characterise::input_points {element} {
     variable step_time
     variable edge
     set points {}
-    foreach run {a b} {
+    foreach run $runs {
         set sample [nominal_sample $run]
         set offset [dict get $start $run]
         set target [lindex [dict get $level $run] $element]
@@ -92,8 +98,8 @@ proc model_characterise::input_points {element} {
             set at [expr {$offset + $step_time}]
             lappend points $offset $other $at $other [expr {$at + $edge}] $target
         }
-        if {$run eq "a"} {
-            lappend points 60e-9 [lindex $points end]
+        if {$run ne [lindex $runs end]} {
+            lappend points [expr {$offset + 60e-9}] [lindex $points end]
         }
     }
     return $points
@@ -144,6 +150,7 @@ proc model_characterise::control {name windows} {
 }
 
 proc model_characterise::core_deck {root} {
+    variable runs
     variable cells
     variable start
     variable pattern
@@ -172,7 +179,7 @@ proc model_characterise::core_deck {root} {
     # control lines, timed as mb_sar_ctrl drives them with the cosimulation's delay
     append text "\n* control lines\n"
     set lines [dict create]
-    foreach run {a b} {
+    foreach run $runs {
         set t0 [dict get $start $run]
         lassign [dict get $cells $run] cell0 cell1 cell2
         dict lappend lines sum_rst $t0 [expr {$t0 + 10e-9}]
@@ -206,12 +213,13 @@ proc model_characterise::core_deck {root} {
     append text "\n* the summing node floats until the first reset\n"
     append text ".ic v(xcore.sump)=0.9 v(xcore.sumn)=0.9\n"
     # at the default tolerances the code step moved by 1 % at fast_hot
-    append text ".option reltol=1e-4\n.tran 50p 222n\n\n"
+    set stop [expr {([dict get $start [lindex $runs end]] + 112e-9) * 1e9}]
+    append text ".option reltol=1e-4\n.tran 50p [format %.0f $stop]n\n\n"
 
     # measurements
     append text ".control\nset num_threads=1\n"
     set saves {v(vdd) v(clk) v(xcore.clk_late) v(xcore.sump) v(xcore.sumn)}
-    foreach run {a b} {
+    foreach run $runs {
         foreach cell [dict get $cells $run] {
             lappend saves v(trk$cell) [hold $cell p] [hold $cell n]
         }
@@ -221,7 +229,7 @@ proc model_characterise::core_deck {root} {
     append text "meas tran clock_fall when v(clk)=\$&half fall=1 td=20n\n"
     append text "meas tran late_fall when v(xcore.clk_late)=\$&half fall=1 td=20n\n"
     append text "let decision_delay = late_fall - clock_fall\n"
-    foreach run {a b} {
+    foreach run $runs {
         set t0 [dict get $start $run]
         lassign [dict get $cells $run] cell0 cell1 cell2
         append text "meas tran sample_$run when v(trk$cell0)=\$&half fall=1 td=[ns [expr {$t0 + 10e-9}]]\n"
@@ -254,7 +262,7 @@ proc model_characterise::core_deck {root} {
         append text "meas tran t90_$run when $hold=\$&level90 cross=1 td=[ns $step]\n"
     }
     set printed {}
-    foreach run {a b} {
+    foreach run $runs {
         lappend printed sample_$run before_$run after_$run t10_$run t90_$run
         foreach element {0 1 2} {
             lappend printed hold_${run}_$element
@@ -263,7 +271,10 @@ proc model_characterise::core_deck {root} {
             lappend printed node_${run}_$decision commonp_${run}_$decision commonn_${run}_$decision
         }
     }
-    lappend printed node_a_idle node_b_idle decision_delay
+    foreach run $runs {
+        lappend printed node_${run}_idle
+    }
+    lappend printed decision_delay
     foreach name $printed {
         append text "echo \"$name = \$&$name\"\n"
     }
@@ -366,23 +377,46 @@ proc model_characterise::read_figures {log} {
     return $figures
 }
 
-# Core parameters from the figures of the core deck and the bits' loads (fraction of the node's
-# capacitance with three cells read). Returns a dict of name {value source}.
-proc model_characterise::core_parameters {figures loads} {
+# Each bit's load, the growth of the node's capacitance as it connects, as a fraction of the
+# node with three cells read, from conversions a and c
+proc model_characterise::bit_loads {figures} {
+    variable pattern
+    if {[dict get $pattern a] ne [dict get $pattern c]} {
+        fail "conversions a and c do not connect the same bits"
+    }
+    set difference [expr {[figure $figures node_a_idle] - [figure $figures node_c_idle]}]
+    if {abs($difference) < 0.05} {
+        fail "conversions a and c hold nearly the same charge"
+    }
+    set loads [dict create]
+    set previous 0.0
+    set step 0
+    foreach bit {6 5 4 3 2 1 0} {
+        incr step
+        set after [expr {[figure $figures node_a_$step] - [figure $figures node_c_$step]}]
+        if {$after * $difference <= 0} {
+            fail "conversions a and c swap sides after bit $bit connects"
+        }
+        set load [expr {$difference / $after - 1.0}]
+        if {$load <= $previous} {
+            fail "the node does not grow as bit $bit connects: load [format %.4f $previous] to [format %.4f $load]"
+        }
+        dict set loads $bit [expr {$load - $previous}]
+        set previous $load
+    }
+    return $loads
+}
+
+# Core parameters from the figures of the core deck. Returns a dict of name {value source}.
+proc model_characterise::core_parameters {figures} {
+    variable runs
     variable level
     variable ramp
     variable slope
     variable pattern
     variable elements
 
-    foreach bit {0 1 2 3 4 5 6} {
-        if {![dict exists $loads $bit] || ![string is double -strict [dict get $loads $bit]]
-                || [dict get $loads $bit] <= 0} {
-            fail "no load for bit $bit"
-        }
-    }
-
-    # tracking time constant, element 2's step in each conversion
+    # tracking time constant, element 2's step in conversions a and b
     set taus {}
     foreach run {a b} {
         set swing [expr {[figure $figures after_$run] - [figure $figures before_$run]}]
@@ -397,10 +431,10 @@ proc model_characterise::core_parameters {figures loads} {
     }
     set tau [expr {([lindex $taus 0] + [lindex $taus 1]) / 2}]
 
-    # held = gain * (v + slope * lag) + pedestal over the six cells
+    # held = gain * (v + slope * lag) + pedestal over the nine cells
     set rows {}
     set helds {}
-    foreach run {a b} {
+    foreach run $runs {
         set sample [figure $figures sample_$run]
         for {set element 0} {$element < $elements} {incr element} {
             set input [level_at [input_points $element] $sample]
@@ -448,9 +482,14 @@ proc model_characterise::core_parameters {figures loads} {
     }
     set read_offset [expr {($node(a) + $node(b) - $attenuation * ($charge(a) + $charge(b))) / 2}]
 
+    # The node's capacitance after each bit, over that with the cells alone, from a and c:
+    # the same bits at the same instants add the same charge to both, so their nodes differ
+    # by their cells' charges over the capacitance.
+    set loads [bit_loads $figures]
+
     # Each bit's charge from the node before and after it connects. The node's capacitance
-    # grows by the loads of the bits already connected. Every bit connects par in one
-    # conversion and anti in the other.
+    # grows by the loads of the bits already connected. Every bit connects par in one of a
+    # and b and anti in the other.
     set result [dict create]
     foreach run {a b} {
         set shift($run) 0.0
@@ -475,13 +514,14 @@ proc model_characterise::core_parameters {figures loads} {
             dict set result $name [list $weight \
                 "core deck, node before and after bit $bit connects [expr {$connection > 0 ? {par} : {anti}}] in conversion $run"]
         }
-        dict set result bit${bit}_load [list [dict get $loads $bit] "ac deck at 85 C, node with every bit connected, shared by unit count"]
+        dict set result bit${bit}_load [list [dict get $loads $bit] \
+            "core deck, nodes of conversions a and c before and after bit $bit connects"]
     }
 
     dict set result track_tau_s [list $tau "core deck, 10 % to 90 % of element 2's 1.44 V step, both conversions"]
-    dict set result aperture_delay_s [list [expr {$lag + $tau}] "core deck, fit of six held cells on ramps of +-20 mV/ns, plus the time constant"]
-    dict set result pedestal_v [list $pedestal_v "core deck, fit of six held cells"]
-    dict set result hold_gain [list $gain "core deck, fit of six held cells"]
+    dict set result aperture_delay_s [list [expr {$lag + $tau}] "core deck, fit of nine held cells on ramps of +-20 mV/ns, plus the time constant"]
+    dict set result pedestal_v [list $pedestal_v "core deck, fit of nine held cells"]
+    dict set result hold_gain [list $gain "core deck, fit of nine held cells"]
     dict set result node_attenuation [list $attenuation \
         [format "core deck, node before the second decision of both conversions, %.5f and %.5f of the first" \
              $first_scale(a) $first_scale(b)]]
@@ -492,31 +532,16 @@ proc model_characterise::core_parameters {figures loads} {
 
 # the summing node's common level at the decisions, for the comparator decks
 proc model_characterise::node_common {figures} {
+    variable runs
     set total 0.0
     set count 0
-    foreach run {a b} {
+    foreach run $runs {
         for {set decision 0} {$decision < 8} {incr decision} {
             set total [expr {$total + ([figure $figures commonp_${run}_$decision] + [figure $figures commonn_${run}_$decision]) / 2}]
             incr count
         }
     }
     return [expr {$total / $count}]
-}
-
-# Each bit's share of the plates' capacitance, as a fraction of the node with three cells read.
-# The plates carry the same junction per unit at every bit, so the share follows the unit count.
-proc model_characterise::plate_loads {read connected} {
-    if {![string is double -strict $read] || ![string is double -strict $connected] || $read <= 0} {
-        fail "node capacitances '$read' and '$connected' are not capacitances"
-    }
-    if {$connected <= $read} {
-        fail "the node does not grow as the bits connect: [format %.4g $read] to [format %.4g $connected]"
-    }
-    set loads [dict create]
-    foreach bit {0 1 2 3 4 5 6} {
-        dict set loads $bit [expr {($connected - $read) / $read * (1 << $bit) / 127.0}]
-    }
-    return $loads
 }
 
 proc model_characterise::run_deck {folder name text {temperature ""}} {
@@ -627,15 +652,15 @@ proc model_characterise::characterise {root folder} {
     set common_mode [node_common $figures]
     set at [format "at the node's %.3f V" $common_mode]
 
-    # The noise row's estimate is taken at 85 C, and so are the node's capacitances: in the
-    # operating point the boot gates are not bootstrapped, and at ss and -20 C the read
-    # switches then leave the cells off the node.
+    # The node's capacitances for the kT/C estimate are taken at 85 C, as the noise row's
+    # are: in the operating point the boot gates are not bootstrapped, and at ss and -20 C
+    # the read switches then leave the cells off the node.
     set log [run_deck $folder model_capacitance [capacitance_deck $root $common_mode] $noise_temperature]
     set node [expr {[printed $log node_open_ff capacitance] * 1e-15}]
     set read [expr {[printed $log node_read_ff capacitance] * 1e-15}]
     set total [expr {[printed $log node_connected_ff capacitance] * 1e-15}]
-    set parameters [core_parameters $figures [plate_loads $read $total]]
-    dict set parameters node_common_v [list $common_mode "core deck, mean of the node's common level at the 16 decisions"]
+    set parameters [core_parameters $figures]
+    dict set parameters node_common_v [list $common_mode "core deck, mean of the node's common level at the 24 decisions"]
 
     set log [run_deck $folder model_offset [project_deck $root comparator_offset $common_mode]]
     dict set parameters comparator_offset_v [list [expr {[printed $log offset_mv offset] * 1e-3}] \

@@ -36,8 +36,8 @@ xpre_ndrive pre_bar pre_on vdd vss mb_cdac_inverter wn=0.84 lengthn=0.5 wp=8 $ f
 * bit 6
 xplate6p plate6p sump sumn vrefp pre_on pre_bar par6_on anti6_on vdd vss mb_cdac_plate units=64 wb=0.84 cb=8.4
 xplate6n plate6n sumn sump vrefn pre_on pre_bar par6_on anti6_on vdd vss mb_cdac_plate units=64 wb=0.84 cb=8.4
-xunits6p plate6p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
-xunits6n plate6n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+xunits6p plate6p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=65 mult=65 $ one unit over binary, for the charge its switches take
+xunits6n plate6n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=65 mult=65 $ same as xunits6p
 
 * bit 5
 xplate5p plate5p sump sumn vrefp pre_on pre_bar par5_on anti5_on vdd vss mb_cdac_plate units=32 wb=0.42 cb=6.1

@@ -5,7 +5,8 @@ mb_cdac
 -------
 
 mb_cdac is a binary charge-sharing CDAC of seven bits. Bit i has 2^i units of
-sky130_fd_pr__cap_mim_m3_1 (1 x 1 um) on each side, with the bottom plates on vss. While pre is asserted the positive plates are charged to vrefp and the negative
+sky130_fd_pr__cap_mim_m3_1 (1 x 1 um) on each side, with the bottom plates on vss, and bit 6
+has one unit more (see MSB trim). While pre is asserted the positive plates are charged to vrefp and the negative
 plates to vrefn. par then connects the positive plate to sump and the negative plate to sumn,
 and anti connects them crosswise, so that par adds C (vrefp - vrefn) to the differential charge
 of the node and anti removes it.
@@ -184,6 +185,20 @@ bit 0 and 0.06 LSB at bit 6. The smallest MSB margin was 0.36 LSB with separate 
 -0.14 LSB (one sample) with one instance. The one-instance form is used from here on. It
 replaces 254 unit instances with 14 but removes no node, because the combined model's MIM
 is a single capacitor.
+
+MSB trim
+~~~~~~~~
+
+Bit 6's plates have 65 units on each side while its switches keep the 64-unit size. In the
+whole core, with the node at its level at the decisions and read where the comparator's
+delayed clock falls, the model's characterisation found the 64-unit bit 6 heavier than the
+lower bits together by only 0.10, 0.83 and -0.65 LSB at typical, slow_cold and fast_hot,
+against 1 LSB for a binary array, and at fast_hot the model's SNDR missed 43 dB on that
+alone (design failure note on the model's SNDR). The extra unit brings the margin to 0.73,
+1.43 and -0.08 LSB in the same characterisation (``signoff sim signoff/mitral_beam.toml
+sndr --corner NAME --samples 0``, schematic blocks, extracted comparator). cdac_weights,
+which weighs each bit from a node near 0.9 V and lets it settle for 10 ns, finds the bit
+heavier by more, and its margin row is met either way.
 
 Sizes
 ~~~~~

@@ -107,42 +107,50 @@ its own run.
 
 The core deck runs mb_core with its control lines driven as mb_sar_ctrl drives them
 through the cosimulation (the delay of the d_cosim model in benches/beamform.sp, 2.7 ns,
-and half of a 100 ps edge after each clock edge) for two conversions.
-Each conversion reads one cell of every element at 90 % of full scale, conversion a positive
-and conversion b negative, and connects the bits along its own successive approximation, so
-that every bit is weighed in both directions with the node near zero at the end, as in use.
-Elements 0 and 1 are ramps of 20 mV/ns through the sample instant, and element 2 steps by
-1.44 V while its cell tracks. A least-squares fit of the six held cells gives the hold gain,
+and half of a 100 ps edge after each clock edge) for three conversions.
+Each conversion reads one cell of every element. Conversion a holds 0.72 V on every
+element (90 % of full scale) and conversion b -0.72 V, and each connects the bits along its
+own successive approximation, so that every bit is weighed in both directions.
+Conversion c holds 0.4 V and repeats the connections of a. The bits add the same charge in
+a and c, so the ratio of the two nodes' difference before and after each bit gives the
+node's capacitance after that bit, and with it the bit's load. These loads are effective
+ones: they also carry the part of a bit's charge that depends on the node's level, which
+is why they exceed the plates' share of the capacitance that the ac deck reads (at
+fast_hot bit 0 loads 0.019 of the node against 0.005).
+Elements 0 and 1 are ramps of 20 mV/ns through the sample instant, and element 2 steps
+while its cell tracks. A least-squares fit of the nine held cells gives the hold gain,
 the lag behind the trk line and the pedestal. The node is read at each decision, where the
-comparator's clock, delayed by mb_clock_delay in mb_core, falls. The comparator's input capacitance before its first
-evaluation differs from that before the later ones, so each conversion waits one cycle
-before its first bit, and the node at the second decision gives the attenuation. The deck
-runs at reltol 1e-4 with a 50 ps step, because at the default tolerances the code step at
-fast_hot moved by 1 %.
+comparator's clock, delayed by mb_clock_delay in mb_core, falls. The comparator's input
+capacitance before its first evaluation differs from that before the later ones, so each
+conversion waits one cycle before its first bit, and the node at the second decision gives
+the attenuation. The deck runs at reltol 1e-4 with a 50 ps step, because at the default
+tolerances the code step at fast_hot moved by 1 %.
 
-The bits' loads come from an ac deck of the core that reads the node's capacitance open,
-with three cells read and with every bit connected, as the noise bench does. It runs at
-85 C, because in the operating point the boot gates are not bootstrapped, and at ss and
--20 C the read switches then leave the cells off the node. The plates' capacitance is
-shared among the bits by unit count. The comparator's offset, decision time and noise come
-from the project's comparator decks at the node's mean common level at the decisions of the
-core deck. The kT/C charge of the cells, plates and node and the comparator's noise are the
-noise bench's estimate (benches/lib/noise_budget.tcl) at 85 C, the worst temperature of the
-specification. The CPU times below are from development runs of the sndr bench, one thread
-a run, before the controls moved to 2.7 ns.
+An ac deck of the core reads the node's capacitance open, with three cells read and with
+every bit connected, as the noise bench does, for the kT/C estimate. It runs at 85 C,
+because in the operating point the boot gates are not bootstrapped, and at ss and -20 C
+the read switches then leave the cells off the node. The comparator's offset, decision
+time and noise come from the project's comparator decks at the node's mean common level
+at the decisions of the core deck. The kT/C charge of the cells, plates and node and the
+comparator's noise are the noise bench's estimate (benches/lib/noise_budget.tcl) at 85 C,
+the worst temperature of the specification. The CPU times below are from development runs
+of the beamform bench's characterisation, one thread a run, with three runs sharing the
+machine.
 
 =================== ===================== ============= ============= =============
 Deck                What it gives         typical       slow_cold     fast_hot
 =================== ===================== ============= ============= =============
-model_core          cells, node, bits     349 s         341 s         357 s
-model_capacitance   loads, kT/C           49 s          50 s          50 s
-model_offset        comparator offset     15 s          13 s          13 s
-model_speed         decision time         6 s           7 s           5 s
-model_noise         comparator noise      2 s           2 s           2 s
+model_core          cells, node, bits     518 s         494 s         526 s
+model_capacitance   kT/C                  101 s         102 s         101 s
+model_offset        comparator offset     14 s          12 s          10 s
+model_speed         decision time         7 s           6 s           5 s
+model_noise         comparator noise      4 s           3 s           3 s
 =================== ===================== ============= ============= =============
 
-The characterisation takes about 7 CPU-minutes a corner on one thread, against about 3 that
-were aimed at. The core deck at the default tolerances and a 200 ps step took about 140 s.
+The characterisation takes about 11 CPU-minutes a corner on one thread, against about 3 that
+were aimed at. With two conversions and the ac deck's loads it took about 7. The three-conversion
+core deck with a 100 ps step took 11 % less time at slow_cold and moved bit 6's margin over the
+lower bits by 0.05 to 0.15 LSB, so the 50 ps step is kept.
 
 SNDR bench
 ----------

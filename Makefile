@@ -5,7 +5,7 @@ SIM := build/signoff/mitral_beam.sim
 export TMPDIR := /tmp
 
 .PHONY: all rtl flow test test-rtl test-logic test-scripts test-model test-benches synth run check signoff pending \
-        review review-r1 review-r2 review-r3 review-r4 review-crossed clean
+        review review-r1 review-r2 review-r3 review-r4 review-r4-model review-crossed clean
 
 all: rtl
 
@@ -99,7 +99,7 @@ pending:
 	@cat signoff/pending
 
 # the design review's own checks, recorded in doc/review/
-review: review-r1 review-r2 review-r3 review-r4
+review: review-r1 review-r2 review-r3 review-r4 review-r4-model
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSED := slow_hot,fast_cold,fast_hot_low_supply,slow_rc_low,fast_rc_high
@@ -121,6 +121,12 @@ review-r3: rtl
 
 review-r4: rtl
 	tclsh scripts/record_review.tcl r4 beamform typical --samples 5
+
+# the model over 36 phases of beamform's stimulus with the comparator offset at -3, 0 and
+# +3 sigma, after one characterisation per corner
+review-r4-model:
+	tclsh scripts/record_review.tcl r4-model model_offset_sweep typical slow_cold fast_hot \
+	    --config scripts/model_review.toml
 
 clean:
 	rm -rf build
@@ -144,7 +150,7 @@ layout-plot: layout
 	klayout -zz -rd gds=$(LAYOUT)/mb_comparator.gds -rd png=doc/mb_comparator_layout.png \
 	    -r layout/plot.py
 
-run signoff test-benches review-r1 review-r2 review-r3 review-r4: layout
+run signoff test-benches review-r1 review-r2 review-r3 review-r4 review-r4-model: layout
 
 # datasheet plots from recorded runs; they need numpy and matplotlib, which CI does not
 # install, so the PNGs in doc/plots are committed

@@ -237,6 +237,63 @@ depends on the node's level at connection was not separated. The model connects 
 once and is linear, so at slow_cold it loses codes next to mid-scale, which the transistors
 do not. That sets the distortion and the agreement at slow_cold.
 
+Offset sweep
+------------
+
+benches/model_offset_sweep.tcl is the command bench model_offset_sweep, run outside CI by
+``make review-r4-model`` through scripts/model_review.toml, which includes the main
+configuration and adds only this bench. It characterises the model once at the run's corner,
+sets both noises to zero as the beamform bench does, and runs the model on the beamform
+deck's stimulus at phases of 0 to 350 degrees in 10 degree steps. Every phase runs with the
+comparator offset at the characterised value and at 3 sigma on either side of it. Sigma is
+1.82 mV, the untrimmed offset sigma of the extracted comparator over 40 mismatch samples at
+typical (row comparator_offset in the CI run of this design), and the same 5.46 mV is used at
+every corner. Each run is scored as the beamform bench scores the transistors. The ideal
+aligned sum is taken at the instants that the .control section of benches/beamform.sp picks,
+each cell's trk fall after its period starts, and benches/beamform_fit.tcl fits offset and gain
+and gives the worst code error. The instants come from benches/model/mb_sample_probe.sv, a
+second top-level module beside mb_beam_bench that records every fall of sum_rst and of the
+trk lines as the core model sees them. The 108 Icarus runs take about 15 s after the
+characterisation.
+
+========================= ===========================================================
+Figure                    Meaning
+========================= ===========================================================
+worst_error_lsb_minus3    worst code error after the fit over the 36 phases, offset
+                          3 sigma below the characterised one (_zero and _plus3 alike)
+worst_phase_deg_minus3    phase of that error, the lowest of equal ones
+comparator_offset_mv_...  the model's comparator offset in that set
+worst_error_lsb           largest of the three, with worst_phase_deg and
+                          worst_offset_sigma (the first of equals in the order -3, 0, 3)
+========================= ===========================================================
+
+The figures below are from the model, with parameters from schematic blocks and the
+extracted comparator, in ``make review-r4-model`` at typical, slow_cold and fast_hot. The
+main row's limit on the transistors is 1.5 LSB.
+
+==================== ============== ============== ==============
+Offset               typical        slow_cold      fast_hot
+==================== ============== ============== ==============
+-3 sigma (-5.54 mV)  1.322 at 170   2.990 at 90    1.704 at 160
+characterised        1.322 at 350   3.026 at 120   1.748 at 340
++3 sigma (+5.38 mV)  1.172 at 270   3.087 at 90    1.963 at 150
+==================== ============== ============== ==============
+
+Errors are in LSB and phases in degrees. The offsets are those at typical, and the
+characterised offset is -0.083 to -0.085 mV at the three corners. At typical the model
+stays within 1.5 LSB at every phase and offset. At slow_cold and fast_hot it misses already
+at the characterised offset, the corners where it also misses the agreement with the
+transistors (Results). Mismatch samples, the crossed corners, noise and the transistors at
+these phases were not run.
+
+tests/model_offset_sweep.test (``make check`` through test-scripts) checks the ideal sum on
+hand-made sample instants in tests/cases/model_offset_sweep, written by generate.tcl there,
+where all three cells of a conversion line up: 2.16 V at conversion 4 with the phase at
+9 degrees, 2.16 cos 36 degrees at conversion 5 and 0 V with the phase at 99 degrees. A swapped
+lag, a shift of one sample and a factor of 2 each fail it. It also checks that the worst
+error is picked in either order, and that a missing or garbled codes or instants file, a
+missing conversion and a trk line that never falls end the run.
+
 Planted fault
 -------------
 

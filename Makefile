@@ -125,7 +125,7 @@ review-r4: rtl
 # the model over 36 phases of beamform's stimulus with the comparator offset at -3, 0 and
 # +3 sigma, after one characterisation per corner
 review-r4-model:
-	tclsh scripts/record_review.tcl r4-model model_offset_sweep typical slow_cold fast_hot \
+	tclsh scripts/record_review.tcl r4-model model_offset_sweep typical,slow_cold,fast_hot -j 3 \
 	    --config scripts/model_review.toml
 
 clean:

@@ -54,9 +54,9 @@ the row names another run.
        beamformed_conversion_mismatch: beamform at typical over five mismatch samples,
        1.07 to 2.19 LSB on the first circuit and met since R11's fixes (figures in the
        README); ``make review-r4-model``: the model at 36 phases of beamform's stimulus
-       with the comparator offset at -3, 0 and +3 sigma, at every corner, worst 1.32 LSB
-       at typical, 3.09 at slow_cold and 1.96 at fast_hot (figures in the description of
-       the real-number model, Offset sweep).
+       with the comparator offset at -3, 0 and +3 sigma, at every corner, worst 1.26 LSB
+       at typical, 1.36 at slow_cold and 1.69 at fast_hot, where 6 of the 36 phases pass
+       1.5 LSB (open; figures in the description of the real-number model, Offset sweep).
    * - R5
      - Three masked conversions after reset are one too few for delay 3.
      - serious

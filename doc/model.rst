@@ -282,17 +282,20 @@ main row's limit on the transistors is 1.5 LSB.
 ==================== ============== ============== ==============
 Offset               typical        slow_cold      fast_hot
 ==================== ============== ============== ==============
--3 sigma (-5.54 mV)  1.322 at 170   2.990 at 90    1.704 at 160
-characterised        1.322 at 350   3.026 at 120   1.748 at 340
-+3 sigma (+5.38 mV)  1.172 at 270   3.087 at 90    1.963 at 150
+-3 sigma (-5.54 mV)  1.037 at 10    1.073 at 60    1.603 at 160
+characterised        1.037 at 190   1.144 at 210   1.690 at 50
++3 sigma (+5.38 mV)  1.262 at 90    1.359 at 140   1.439 at 160
 ==================== ============== ============== ==============
 
 Errors are in LSB and phases in degrees. The offsets are those at typical, and the
-characterised offset is -0.083 to -0.085 mV at the three corners. At typical the model
-stays within 1.5 LSB at every phase and offset. At slow_cold and fast_hot it misses already
-at the characterised offset, the corners where it also misses the agreement with the
-transistors (Results). Mismatch samples, the crossed corners, noise and the transistors at
-these phases were not run.
+characterised offset is -0.083 to -0.085 mV at the three corners. At typical and slow_cold
+the model stays within 1.5 LSB at every phase and offset. At fast_hot 6 of the 36 phases pass
+1.5 LSB at one offset or more, 4 of them at the characterised offset, because bit 6 there is
+still 1.1 LSB short of binary against the lower bits (CDAC description, MSB trim), so the
+codes next to mid-scale are narrow. The same sweep before bit 6's trim unit and before the
+loads came from the core deck gave 1.32, 3.09 and 1.96 LSB at typical, slow_cold and
+fast_hot. Mismatch samples, the crossed corners, noise and the transistors at these phases
+were not run.
 
 tests/model_offset_sweep.test (``make check`` through test-scripts) checks the ideal sum on
 hand-made sample instants in tests/cases/model_offset_sweep, written by generate.tcl there,

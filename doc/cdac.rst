@@ -396,8 +396,9 @@ Results
 -------
 
 Schematic figures, each from ``signoff sim signoff/mitral_beam.toml BENCH --corner
-typical,slow_cold,fast_hot --samples 0``, on the CDAC as described above, with the
-summing-node reset to vcm at the read switch's size (junction figures from the run before it).
+typical,slow_cold,fast_hot --samples 0``, on the CDAC as described above with bit 6's trim
+unit, and the summing-node reset to vcm at the read switch's size (junction and reset figures
+from runs before the trim unit).
 The two cdac_glitch rows are from the CI run of the design with the comparator's delayed
 clock and the 2.7 ns logic delay (``.ci/run``, schematic).
 
@@ -409,19 +410,19 @@ clock and the 2.7 ns logic delay (``.ci/run``, schematic).
      - slow_cold
      - fast_hot
    * - step_par_lsb
-     - 104.32
-     - 97.779
-     - 111.72
+     - 105.34
+     - 98.789
+     - 112.73
    * - step_anti_lsb
-     - -104.32
-     - -97.784
-     - -111.72
+     - -105.34
+     - -98.794
+     - -112.74
    * - step_mismatch_lsb
      - -0.0009
      - -0.0048
      - -0.0018
    * - settling_par_lsb
-     - 0.0010
+     - 0.0006
      - 0.0046
      - 0.0027
    * - bit0_lsb
@@ -429,21 +430,21 @@ clock and the 2.7 ns logic delay (``.ci/run``, schematic).
      - 1.533
      - 1.789
    * - weight_error_lsb
-     - 0.125
-     - 0.027
-     - 0.477
+     - 0.319
+     - 0.487
+     - 0.173
    * - msb_margin_lsb
-     - 1.381
-     - 1.501
-     - 0.799
+     - 2.279
+     - 2.510
+     - 1.814
    * - glitch_move_lsb (CI run with mb_clock_delay)
-     - 0.0030
-     - 0.0015
-     - 0.0047
+     - 0.0036
+     - 0.0009
+     - 0.0054
    * - settling_lsb (cdac_glitch, CI run with mb_clock_delay)
-     - 0.0023
+     - 0.0028
      - 0.0272
-     - 0.0189
+     - 0.0220
    * - residue_positive_lsb
      - 0.0020
      - 0.0050
@@ -480,7 +481,9 @@ Mismatch
 ``signoff sim signoff/mitral_beam.toml cdac_step cdac_weights --corner typical`` runs the
 eight fixed-seed mismatch samples of the two mismatch rows. With the summing-node reset to
 vcm at the read switch's size, the MSB margin row is met in every sample and the step row is
-missed. The figures before that reset are in the last two columns.
+missed. The figures before that reset are in the last two columns. The table is from before
+bit 6's trim unit. With it, the CI run of this design gave MSB margins of 2.47, 1.84, 2.15,
+2.32, 2.40, 2.25, 3.02 and 1.92 LSB in samples 1 to 8, and steps from -0.69 to 0.82 LSB.
 
 .. list-table:: Mismatch samples, typical (schematic, LSB)
    :header-rows: 1

@@ -14,15 +14,16 @@ CDAC's charge packets and the comparator share one node.
     inp1/inn1 --2k--> [ mb_delay_bank: 4 x mb_track_hold ] --+-- sump/sumn --+--> [ mb_comparator ] --> cmp
     inp2/inn2 --2k--> [ mb_delay_bank: 4 x mb_track_hold ] --+               |
                                          vcm --> [ mb_sum_reset ] -----------+
-                    vrefp/vrefn --> [ mb_cdac: 64 .. 1 units, par/anti ] ----+
+                    vrefp/vrefn --> [ mb_cdac: 65, 32 .. 1 units, par/anti ] +
     clk, rst_n, delay0..2, cmp --> [ mb_sar_ctrl ] --> trk, rd, sum_rst, dac_pre, dac_par, dac_anti, cmp_en
                                          |
                                          +--> code[7:0], valid
 
 Each element drives four cells of 48 one-square-micron MIM units a side. Every switch
 with signal on both terminals is a bootstrapped transmission gate (mb_boot_gate). The
-CDAC has seven binary bits of the same units, precharged from vrefp and vrefn and
-connected in parallel or anti-parallel to the node after each decision. The comparator
+CDAC has seven binary bits of the same units, with one unit more on bit 6 for the charge
+that its switches take, precharged from vrefp and vrefn and connected in parallel or
+anti-parallel to the node after each decision. The comparator
 is a StrongARM stage with an SR latch, drawn in Magic with a common-centroid input pair.
 The control logic (mb_sar_ctrl) runs from a 100 MHz clock on sky130_fd_sc_hd cells, with
 every register group but the phase counter behind a clock gate.
@@ -117,13 +118,12 @@ open and stands in signoff/pending with its reason.
 
 .. include:: datasheet_rows.rst
 
-The four range rows have no figure in that run, because the range bench's post script
-stopped at slow_cold on a node reading taken before bit 0 had settled (design failure note
-on the range bench's decision instant). In that run range gave code_step 6.150 mV at typical
-and 6.095 mV at fast_hot, with a quiet start within 1 and 2 codes. After the bench was
-mended, range at slow_cold (``signoff sim``, schematic blocks, extracted comparator) reached
-codes 255 and 0, pinned no code at 90 %, and gave code_step 6.196 mV and a quiet start
-within 1 code, and at typical 6.149 mV and 1 code.
+The SNDR and agreement rows are met with the characterisation that takes the bits' loads
+from the core deck and with bit 6's trim unit (design failure note on the model's SNDR).
+Outside CI, the model swept over 36 phases of the main row's stimulus with the comparator
+offset at 0 and plus and minus 3 sigma stays within 1.5 LSB at typical (1.26 LSB) and
+slow_cold (1.36 LSB) but not at fast_hot, where 6 phases reach up to 1.69 LSB
+(``make review-r4-model``, model; open in signoff/pending).
 
 SNDR is taken on the model with 4096 conversions of three aligned tones at -1 dBFS and
 2.0044 MHz (821 cycles), with the comparator offset raised by 8 mV, the specification's

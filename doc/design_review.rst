@@ -95,8 +95,9 @@ the row names another run.
      - minor
      - Noise target 0.45 mV rms at 85 C.
      - noise at every corner at 85 C; the sndr bench prints snr_db, noise_db and
-       distortion_db apart from sndr_db (row sndr, open at slow_cold and fast_hot, where
-       distortion dominates; design failure note on the model's SNDR).
+       distortion_db apart from sndr_db (row sndr, met at every corner after the model's
+       loads were taken from the core deck and bit 6 got a trim unit, 43.60 dB at fast_hot;
+       design failure note on the model's SNDR).
    * - C1
      - A comparator decision that changes at its capture edge can set both or neither of a
        bit's enables when par and anti are separate registers sampling cmp and its inverse.
@@ -124,9 +125,9 @@ the row names another run.
        by 0.45 to 1.1 ns over the corners, so a pulse shorter than that never reaches a boot
        gate and a release passes at once.
      - cdac_glitch at every corner: a 0.1, 0.2 and 0.3 ns pulse on the wrong enable of bits
-       0 to 3 and 6 before the right one; rows cdac_glitch_move (at most 0.05 LSB: 0.0030,
-       0.0015 and 0.0047 LSB at typical, slow_cold and fast_hot) and cdac_settling (at most
-       0.1 LSB: 0.0023, 0.027 and 0.019, read at the comparator's delayed decision since
+       0 to 3 and 6 before the right one; rows cdac_glitch_move (at most 0.05 LSB: 0.0036,
+       0.0009 and 0.0054 LSB at typical, slow_cold and fast_hot) and cdac_settling (at most
+       0.1 LSB: 0.0028, 0.027 and 0.022, read at the comparator's delayed decision since
        R16). The flow bench
        simulates the routed netlist with its SDF at the slow and fast Liberty and counts
        every dac_par or dac_anti pulse shorter than a clock period less 1 ns (project row
@@ -278,7 +279,8 @@ The locked corners are unchanged.
      - 0.91
      - met
 
-Nothing stopped working at the crossings. The boot gates' stress is over vdd there as at
+Nothing stopped working at the crossings. These runs predate bit 6's trim unit in mb_cdac and
+were not repeated after it. The boot gates' stress is over vdd there as at
 every locked corner, and the tracking time constant misses its plan target at slow_hot,
 slow_rc_low and fast_rc_high as it does at slow_cold; both were open already.
 

@@ -145,8 +145,8 @@ clock                        85.2        clock gates, clock buffers and the cloc
 sequential                   130.8       72 flip-flops, their clock pins included
 combinational                65.5        decode, enables, counters and hold buffers
 logic                        281.5
-analog                       122.0       supply 114.7 uW, references and vcm 7.28 uW
-total                        403.4       the specification's limit is 600 uW
+analog                       122.3       supply 115.0 uW, references and vcm 7.30 uW
+total                        403.8       the specification's limit is 600 uW
 ============================ =========== ================================================
 
 The stretch of 300 uW is missed, because with the analog part at 122 uW it would need the

@@ -75,27 +75,26 @@ corner's own, before the sndr bench adds 8 mV.
 Parameter             Source                                       typical     slow_cold   fast_hot
 ===================== ============================================ =========== =========== ===========
 track_tau_s           core deck, 10 % to 90 % of a 1.44 V step     0.555 ns    0.673 ns    0.462 ns
-aperture_delay_s      core deck, held cells on 20 mV/ns ramps      0.214 ns    0.299 ns    0.171 ns
-pedestal_v            core deck, fit of six held cells             -0.3 uV     0.0 uV      0.2 uV
-hold_gain             core deck, fit of six held cells             1.0139      1.0090      1.0184
+aperture_delay_s      core deck, held cells on 20 mV/ns ramps      0.213 ns    0.298 ns    0.169 ns
+pedestal_v            core deck, fit of nine held cells            0.198 mV    -0.040 mV   0.603 mV
+hold_gain             core deck, fit of nine held cells            1.0141      1.0090      1.0189
 node_attenuation      core deck, node before the second decision   0.22362     0.23443     0.21131
-read_offset_v         core deck, node less the held charge         -0.605 mV   -0.469 mV   -0.784 mV
-bit6_weight_v         core deck, bit 6 par                         1.18063     1.16786     1.16245
-bit6_anti_weight_v    core deck, bit 6 anti                        1.18037     1.16780     1.16180
-bit5_weight_v         core deck, bit 5 par                         0.59491     0.61055     0.59477
-bit0_weight_v         core deck, bit 0 par                         0.018278    0.018950    0.018559
-bit6_load             ac deck at 85 C                              0.31861     0.35441     0.32749
+read_offset_v         core deck, node less the held charge         -0.738 mV   -0.440 mV   -1.166 mV
+bit6_weight_v         core deck, bit 6 par                         1.18593     1.20056     1.16967
+bit6_anti_weight_v    core deck, bit 6 anti                        1.18582     1.20042     1.16908
+bit5_weight_v         core deck, bit 5 par                         0.59441     0.59684     0.59183
+bit0_weight_v         core deck, bit 0 par                         0.018742    0.018729    0.018780
+bit6_load             core deck, conversions a and c               0.32953     0.32980     0.33440
 comparator_offset_v   comparator_offset deck                       -0.085 mV   -0.083 mV   -0.085 mV
-comparator_noise_v    comparator_noise deck at 85 C                277.5 uV    268.8 uV    282.9 uV
-ktc_noise_v           kT/C at 85 C from the ac deck                0.558 mV    0.507 mV    0.651 mV
+comparator_noise_v    comparator_noise deck at 85 C                277.4 uV    268.7 uV    282.8 uV
+ktc_noise_v           kT/C at 85 C from the ac deck                0.559 mV    0.508 mV    0.651 mV
 comparator_delay_s    comparator_speed deck, 1 mV                  1.43 ns     1.99 ns     1.17 ns
 ===================== ============================================ =========== =========== ===========
 
-The other bits and loads follow the same pattern and are printed by every run. In the sndr
-runs made before the controls moved to 2.7 ns, the code step that the weights gave was
-6.146, 6.206 and 6.099 mV at typical, slow_cold and fast_hot, against 6.152, 6.204 and
-6.085 mV from the range bench's transition levels in the CI run of that design (CDAC
-description, Whole-core range testbench).
+The other bits and loads follow the same pattern and are printed by every run. The code
+step that these weights give, the sum of the bits over 127 per element, is 6.19, 6.23 and
+6.14 mV at typical, slow_cold and fast_hot, against 6.181, 6.243 and 6.124 mV from the
+range bench's transition levels in the same run.
 
 Characterisation
 ----------------
@@ -226,24 +225,23 @@ without noise, with the parameters of its own block simulations at that corner.
 =============================== ========= =========== =========== ===========
 Figure                          Limit     typical     slow_cold   fast_hot
 =============================== ========= =========== =========== ===========
-sndr_db                         43 dB     46.18       36.60       41.57
-snr_db                                    47.28       42.73       45.99
-distortion_db                             -52.7       -37.8       -43.5
-rms code difference, beamform   0.7 LSB   0.559       1.061       0.707
+sndr_db                         43 dB     47.45       46.63       43.60
+snr_db                                    47.67       47.64       46.00
+distortion_db                             -60.5       -53.5       -47.3
+rms code difference, beamform   0.7 LSB   0.250       0.250       0.500
 =============================== ========= =========== =========== ===========
 
 ngspice's devices make no noise in a transient, so the beamform bench runs the model
-without noise. At fast_hot 8 of the 16 codes differ by one, so one code more or less in
-one conversion decides the row there. The attempts on the SNDR row are in the design
-failure note on the model's SNDR.
+without noise. At typical and slow_cold 1 of the 16 codes differs by one, and at fast_hot
+4 of them. The planted fault below gives 19.4 to 20.2 dB in the same run, so the fault
+check shows its catch at every corner.
 
-At slow_cold the model's bit 6 is 1.33 LSB lighter than the other bits together, while
-cdac_weights gives it 1.50 LSB more than them with the node at zero before the bit
-connects and 10 ns to settle. In the core deck bit 6 connects with the node at 90 % of full
-scale and is weighed at the next decision, and at slow_cold it then brings less charge. Whether the difference is charge that arrives after the decision or charge that
-depends on the node's level at connection was not separated. The model connects a bit at
-once and is linear, so at slow_cold it loses codes next to mid-scale, which the transistors
-do not. That sets the distortion and the agreement at slow_cold.
+Both rows needed two changes, recorded in the design failure note on the model's SNDR. The
+bits' loads are taken from the core deck's own conversions a and c (Characterisation), and
+CDAC bit 6 has one unit over binary (CDAC description, MSB trim). In that characterisation
+bit 6 is 0.73, 1.43 and -0.08 LSB heavier than the lower bits together at typical,
+slow_cold and fast_hot, against 1 LSB for a binary array, and the distortion follows the
+shortfall: fast_hot, where bit 6 is 1.1 LSB short, sets the row.
 
 Offset sweep
 ------------

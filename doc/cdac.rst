@@ -196,9 +196,11 @@ lower bits together by only 0.10, 0.83 and -0.65 LSB at typical, slow_cold and f
 against 1 LSB for a binary array, and at fast_hot the model's SNDR missed 43 dB on that
 alone (design failure note on the model's SNDR). The extra unit brings the margin to 0.73,
 1.43 and -0.08 LSB in the same characterisation (``signoff sim signoff/mitral_beam.toml
-sndr --corner NAME --samples 0``, schematic blocks, extracted comparator). cdac_weights,
-which weighs each bit from a node near 0.9 V and lets it settle for 10 ns, finds the bit
-heavier by more, and its margin row is met either way.
+sndr --corner NAME --samples 0``, schematic blocks, extracted comparator), so code 127 or 128
+can be missing at fast_hot. cdac_weights, which weighs each bit on the CDAC alone from a node
+reset to 0.9 V and lets it settle for 10 ns, finds the bit heavier by more, in eighths of its
+probe step (Testbenches). Its margin rows are met at every corner, but they do not show that
+every code is present in the whole core.
 
 Sizes
 ~~~~~
@@ -327,7 +329,9 @@ with 100 ps edges on a 10 ns clock.
 
 One LSB is the differential voltage that one unit's charge (C_u x 0.9 V) makes on the node. A
 probe of 8 units on each side, stepped by 0.45 V in opposite directions, makes exactly 8 LSB in
-the same node, so every figure in LSB holds whatever the node's capacitance.
+the same node, so every figure in LSB holds whatever the node's capacitance. This LSB is not
+a code step, because a bit's plates also carry their switches' junction charge, and the
+margin rows give it as an eighth of the probe step.
 
 .. list-table:: Testbenches
    :header-rows: 1

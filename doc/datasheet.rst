@@ -41,6 +41,12 @@ clamped to 0 and 255, with LSB = 6.25 mV. A coherent change of 6.25 mV at every 
 moves the code by one step, and one element alone needs 18.75 mV. Full scale is 1.6 V
 peak-to-peak differential about 0.9 V at each element.
 
+t[n] is the instant at which trk of the written cell falls, up to 2.7 ns after c0 fall. The
+beamformed conversion rows take their ideal sum there, from the sources ahead of their
+2 kOhm. The held voltage follows the source through the 2 kOhm with the cell's tracking
+time constant, 0.51, 0.62 and 0.42 ns at typical, slow_cold and fast_hot (track_step on the
+schematic, switches' description), so it lags the source by about that time.
+
 Pins
 ----
 
@@ -68,7 +74,10 @@ which the phase counter becomes X.
 =========================== ============== ============== ==================================
 Signal                      Asserted       Released       Notes
 =========================== ============== ============== ==================================
-trk of the cell written     c9 fall        c0 fall        c0 fall is the sample instant
+trk of the cell written     c9 fall        c0 fall        t[n] is the instant at which trk
+                                                          falls, up to 2.7 ns after c0 fall,
+                                                          and the beamformed conversion
+                                                          rows take their ideal sum there
 dac_pre                     c9 fall        c1 fall        CDAC precharge
 rd of the three cells read  c1 rise        c9 rise        cell (n - d_k) mod 4 of element k
 sum_rst                     c9 rise        c0 rise        node reset to vcm
@@ -117,6 +126,12 @@ the corner, the routed logic, or the RTL. A row whose status is missed or not me
 open and stands in signoff/pending with its reason.
 
 .. include:: datasheet_rows.rst
+
+The unit of the two CDAC MSB rows is an eighth of the step that an 8-unit probe makes on
+the same testbench (CDAC description, Testbenches), not a code step. In the whole core the
+MSB margin is 0.73, 1.43 and -0.08 LSB at typical, slow_cold and fast_hot (the model's
+characterisation, schematic blocks with the extracted comparator), so code 127 or 128 can be
+missing at fast_hot.
 
 The SNDR and agreement rows are met with the characterisation that takes the bits' loads
 from the core deck and with bit 6's trim unit (design failure note on the model's SNDR).

@@ -34,7 +34,8 @@ Timing
 ================== ============= ============= =========================================
 Signal             Asserted      Released      Notes
 ================== ============= ============= =========================================
-trk (cell written) c9 fall       c0 fall       falling-edge register; c0 fall samples
+trk (cell written) c9 fall       c0 fall       falling-edge register; the cell holds
+                                               its input when trk falls
 dac_pre            c9 fall       c1 fall       falling-edge register
 rd (three cells)   c1 rise       c9 rise
 sum_rst            c9 rise       c0 rise

@@ -93,6 +93,12 @@ size and length by the decision time, and cdac_msb_size by sndr at every corner,
 | Routed logic with SDF at slow and fast corners: dac_par or dac_anti pulses shorter than a clock period | max 0 | 0 | 0 | 0 |  | met | routed logic |
 | Summing node differential left by a 10 ns reset to vcm from a 0.2 V start (transistors) | min -0.1, max 0.1 | 0.002011 | 0.002011 | 0.005019 | LSB | met | schematic, comparator extracted |
 
+The unit of the two CDAC MSB rows is an eighth of the step that an 8-unit probe makes on the
+same testbench (the CDAC description, Testbenches), not a code step. In the whole core the
+MSB margin is 0.73, 1.43 and -0.08 LSB at typical, slow_cold and fast_hot (the model's
+characterisation, schematic blocks with the extracted comparator), so code 127 or 128 can be
+missing at fast_hot.
+
 The main row at typical, code by code, on the transistors and on the model with its
 parameters from that run's own block simulations (beamform prints this table):
 

@@ -60,7 +60,7 @@ close $handle
 if {$status} {
     fail "ngspice failed on $deck; see [file join $folder core.log]"
 }
-if {[regexp -line {^.*(failed|Error).*$} $log line]} {
+if {[regexp -line {^.*(failed|Error|Unable to open|mismatched XSPICE).*$} $log line]} {
     fail "the transistor run reported '[string trim $line]'; see [file join $folder core.log]"
 }
 if {[pass_figures $log] == 0} {

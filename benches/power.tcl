@@ -42,8 +42,9 @@ puts $handle "power: the core on the beamform stimulus, seven periods"
 puts $handle ".include $env(SIGNOFF_HEADER)"
 puts $handle ".include $env(SIGNOFF_NETLIST)"
 puts $handle $netlist
-puts $handle {.control
-set num_threads=1
+puts $handle ".control"
+puts $handle "shell ln -sf [file join $root build cosim mb_sar_cosim.vvp] mb_sar_cosim.vvp"
+puts $handle {set num_threads=1
 save v(vdd) v(sum_rst) i(vdd) i(vrefp) i(vrefn) i(vcm)
 run
 let half = v(vdd)[0] / 2
@@ -61,12 +62,19 @@ echo "reference_microwatts $&reference_power"
 .end}
 close $handle
 
-if {[catch {exec ngspice -b $deck 2>@1} log]} {
+# in the run folder, where the deck links the logic
+cd $folder
+set status [catch {exec ngspice -b $deck 2>@1} log]
+cd $root
+if {$status} {
     fail "ngspice failed on $deck:\n[string range $log end-2000 end]"
 }
 set handle [open [file join $folder power.log] w]
 puts $handle $log
 close $handle
+if {[regexp -line {^.*(Unable to open|mismatched XSPICE).*$} $log line]} {
+    fail "the logic did not load: '[string trim $line]'; see [file join $folder power.log]"
+}
 if {[catch {read_power $log} power]} {
     fail "$power; see [file join $folder power.log]"
 }

@@ -58,7 +58,9 @@ acontrol [dclk drst dd01 dd00 dd11 dd10 dd21 dd20 dcmp]
 +  danti6 danti5 danti4 danti3 danti2 danti1 danti0 dcmp_en
 +  dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid] null control
 * the routed logic's clock-to-output at the slow Liberty with its derate, at every corner
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/mb_sar_cosim.vvp"] delay=2.7n
+* ngspice lower-cases the path in sim_args, so the .control block links the logic into the
+* run folder and the model names it there
+.model control d_cosim simulation="ivlng" sim_args=["mb_sar_cosim.vvp"] delay=2.7n
 atoanalog [dtrk0 dtrk1 dtrk2 dtrk3 dtrk4 dtrk5 dtrk6 dtrk7 dtrk8 dtrk9 dtrk10 dtrk11
 +  drd0 drd1 drd2 drd3 drd4 drd5 drd6 drd7 drd8 drd9 drd10 drd11
 +  dsum_rst ddac_pre dpar6 dpar5 dpar4 dpar3 dpar2 dpar1 dpar0
@@ -84,6 +86,7 @@ xcore inp0 inn0 inp1 inn1 inp2 inn2 vrefp vrefn vcm clk
 
 .control
 set num_threads=1
+shell ln -sf $ROOT/build/cosim/mb_sar_cosim.vvp mb_sar_cosim.vvp
 save v(vdd) v(level) v(sum_rst) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 save v(code1) v(code0) v(xcore.sump) v(xcore.sumn) v(xcore.clk_late)
 run

@@ -130,8 +130,8 @@ open and stands in signoff/pending with its reason.
 The unit of the two CDAC MSB rows is an eighth of the step that an 8-unit probe makes on
 the same testbench (CDAC description, Testbenches), not a code step. In the whole core the
 MSB margin is 0.73, 1.43 and -0.08 LSB at typical, slow_cold and fast_hot (the model's
-characterisation, schematic blocks with the extracted comparator), so code 127 or 128 can be
-missing at fast_hot.
+characterisation in the sndr bench of the same run, schematic blocks with the extracted
+comparator), so code 127 or 128 can be missing at fast_hot.
 
 The SNDR and agreement rows are met with the characterisation that takes the bits' loads
 from the core deck and with bit 6's trim unit (design failure note on the model's SNDR).

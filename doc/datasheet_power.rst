@@ -1,4 +1,4 @@
-.. generated from the power bench's figures of the CI run of this design (.ci/run on a clean clone, 2026-12-21)
+.. generated from the power bench's figures of the CI run of this design (.ci/run on a clean clone, 2026-12-22)
 
 ============================ ===========
 Part                         Power (uW)
